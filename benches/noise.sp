@@ -1,0 +1,54 @@
+pleatbiquad output noise after trim, 10 kHz to 100 MHz
+
+.include $ROOT/cells/pb_lpf.spice
+
+.param code=12
+.param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
+
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf
+
+* supply
+vdd vdd 0 {vdd}
+
+* differential source, 500 Ohm per side
+vsigp sigp 0 dc 0.9 ac 0.5
+vsign sign 0 dc 0.9 ac 0.5 180
+rsigp sigp inp 500
+rsign sign inn 500
+
+* common-mode reference
+vref ref 0 0.9
+rref ref vcm 10k
+cref vcm 0 10p
+
+* trim pins
+vt0 code0 0 {bit0*vdd}
+vt1 code1 0 {bit1*vdd}
+vt2 code2 0 {bit2*vdd}
+vt3 code3 0 {bit3*vdd}
+vt4 code4 0 {bit4*vdd}
+rt0 code0 t0 1k
+rt1 code1 t1 1k
+rt2 code2 t2 1k
+rt3 code3 t3 1k
+rt4 code4 t4 1k
+
+* ADC sampling load
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
+
+.include $ROOT/benches/trim_search.inc
+
+.control
+
+* differential output noise at the run's temperature and supply
+alterparam code=$best
+alterparam vdd=$runvdd
+reset
+option temp=$runtemp
+noise v(outp,outn) vsigp dec 20 10k 100meg
+let vn_uvrms = 1e6*onoise_total
+print vn_uvrms
+.endc
+
+.end

@@ -1,0 +1,22 @@
+"""Third harmonic and output common mode with the 2 MHz tone."""
+
+import pbmeas as meas
+
+FUNDAMENTAL = 2e6
+WINDOW = 2e-6
+
+
+def measure():
+    time, data = meas.read_wrdata(meas.run_file("hd3.dat"), ["vout", "vocm"])
+    first = abs(meas.tone(time, data["vout"], FUNDAMENTAL, WINDOW))
+    if first < 1e-6:
+        raise meas.MeasureError("no 2 MHz tone in vout")
+    third = abs(meas.tone(time, data["vout"], 3 * FUNDAMENTAL, WINDOW))
+    return {
+        "hd3_dbc": float(meas.db(third / first)),
+        "out_cm_v": meas.window_mean(time, data["vocm"], WINDOW),
+        "out_vpp": 2 * first,
+    }
+
+
+meas.run(measure)
