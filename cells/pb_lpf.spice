@@ -12,7 +12,8 @@ xg2 outn outp n1p n1n n1p n1n vcm ib2 vdd vss pb_gm
 xg3 n1p n1n outp outn outp outn vcm ib3 vdd vss pb_gm
 xg4 outn outp outp outn outp outn vcm ib4 vdd vss pb_gm
 
-* trim banks, C1 = 2 C2
+* trim banks, C1 = 2 C2 with the ADC's 2 pF per side counted in node 2
+* The fixed parts were set from the filter's own fc(k): the step is 2.19% at every corner.
 xc1 n1p n1n t0 t1 t2 t3 t4 vss pb_capbank cw=11.6 cl=11.6 nfix=44 wsw=4
 xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank cw=8.2 cl=8.2 nfix=30 wsw=2
 

@@ -1,0 +1,13 @@
+Unity buffer in place of the filter, so the response never falls 3 dB
+
+.param code=12
+
+* differential source, 500 Ohm per side
+vsigp sigp 0 dc 0.9 ac 0.5
+vsign sign 0 dc 0.9 ac 0.5 180
+rsigp sigp inp 500
+rsign sign inn 500
+
+* buffer
+eoutp outp 0 inp 0 1
+eoutn outn 0 inn 0 1
