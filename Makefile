@@ -11,9 +11,7 @@ all: bench
 
 # main figures of the filter at tt
 bench:
-	@for bench in $(MAIN_BENCHES); do \
-	  $(SIGNOFF) sim signoff/lpf.toml $$bench --corner tt || exit 1; \
-	done
+	$(SIGNOFF) sim signoff/lpf.toml $(MAIN_BENCHES) --corner tt
 
 test: pytest signoff
 

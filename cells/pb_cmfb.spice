@@ -14,7 +14,7 @@ xmb2 ctl vcm tb vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=1
 xmta ta nb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmtb tb nb vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
-* diode loads keep the loop gain low (K near 1 mS); ctl drives 8:1 mirrors in the folding sources
+* diode loads keep the loop gain low (K of 0.6 mS at tt); ctl drives 8:1 mirrors in the folding sources
 * A rising output common mode starves ctl, which cuts the folding current.
 * Each diode has a cascode at the folding cascode's gate (pc), so it sits at the steered sources' Vsd.
 xmlx xs x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

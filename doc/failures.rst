@@ -29,10 +29,10 @@ of output noise at tt (182 to 191 uVrms).
 
 Output common mode near its limit with the tone applied
 -------------------------------------------------------
-With K near 0.5 mS per cell, the hd3 bench at tt read an output common mode of 0.927 V against
+With the first, smaller K, the hd3 bench at tt read an output common mode of 0.927 V against
 the 0.93 V limit. Most of it was static: the fixed folding sources and the sinks did not balance
 at vcm, and a low K turns a small current error into a large voltage. The steered share of the
-folding sources was raised from 4 to 8 times the ctl diode (K near 1 mS), the fixed share was
+folding sources was raised from 4 to 8 times the ctl diode, the fixed share was
 trimmed until the cell balances at vcm with its outputs held, and the DDA devices were enlarged to
 8/1 to keep their offset, and the current it trades between the two cells of a node, small.
 
@@ -42,3 +42,45 @@ The larger steered sources first used L = 1 um, which loaded the ctl diode with 
 pole near 57 MHz, against a loop unity gain of 27 MHz at node 2: the cmloop bench read 38.8
 degrees at tt. The ctl diode and the steered sources were shortened to L = 0.5 um at the same
 W/L, which reads 63.6 degrees.
+
+Folding sources off their ratio across corners
+----------------------------------------------
+Even with the CMFB's K raised, the output common mode read 0.861 V at ss_cold in the first whole
+sign-off run. With the outputs held at vcm the cell was 15 uA short at ss_cold and 18 uA over at
+ff_hot. The vbp reference was a single 2 um PMOS diode and a single NMOS mirror at a Vds far from
+the sinks', while the folding sources were 7 um fingers, so narrow-width and channel-length effects
+moved the ratio with the corner. Every mirror is now built from fingers equal to its reference
+(2.4 um NMOS, 2 um PMOS, 6 um input fingers at the bias cell's gm device), and vbp comes from a
+replica of the output branch with both cascodes. The spread fell to between -8 and -2 uA, and the
+output common mode reads 0.876 to 0.898 V.
+
+No current after power-up
+-------------------------
+The first replica branch took its NMOS cascode gate from vbnc, while vbnc's diode was fed from a
+PMOS at vbp. Together they had a stable state with no current: the operating point found the
+right state, but every power-up transient stayed dead (function 71 dB off the mask, start-up never
+settled, 40 pA in the folding branches of every offset sample). vbnc's source now mirrors vbpc,
+which depends on the reference diode alone.
+
+Folding branch under budget
+---------------------------
+After the change to unit fingers the folding branch was 99.5 uA at tt against the 106 uA budget,
+and one ss_cold mismatch sample fell to 64.3 uA against the 65 uA row. The sinks went from 11 to
+12 fingers (108 uA at tt), with the fixed folding sources one finger wider to match.
+
+Cutoff below its window at ss_cold
+----------------------------------
+The first whole run trimmed ss_cold to code 0 and still read 9.49 MHz at 1.71 V, while ff_hot
+used code 28 and tt code 10: the typical corner was not centred in the array. Lowering R alone
+raised G but cut N, and HD3 at tt fell from -49 to -46 dBc. The input devices went to 8 fingers
+with 16-finger tails (gm1 from 2.1 to 2.28 mS), R was set for G = 354 uS at tt, and node 2 got one
+more fixed unit. The codes are now 0, 12 and 31, ss_cold reads 9.70 MHz at 1.71 V, and HD3 is
+-48.6 dBc at tt.
+
+Trim steps read with 0.05% of noise
+-----------------------------------
+The trim bench first swept 40 points per decade. Interpolating the -3 dB point between points
+that far apart put about 0.05% of noise on each step, and the first step read 2.29% where the
+array's true step was 2.24%. The trim bench now sweeps 400 points per decade, which reads a
+smooth set of steps (2.19% down to 1.35% at tt). The fixed parts of both nodes were then set from
+the filter's own fc(k) to put x between the span and step limits at every corner.

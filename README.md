@@ -20,7 +20,8 @@ Each cell (pb_gm) is a folded cascode with low-threshold NMOS inputs at 0.9 V co
 input device has its own tail source and the degeneration resistor joins the two sources, so the
 resistor carries only signal current and costs no headroom. A differential-difference pair
 (pb_cmfb) holds each cell's outputs at vcm through part of the PMOS folding sources, with a low
-loop gain (K near 1 mS). With equal cells the gain is G1/G2 = 0 dB, and C1 = 2 C2 gives
+loop gain: K is 0.6 mS per cell at tt (one cell on the schematic, outputs held at 0.89 and
+0.91 V). With equal cells the gain is G1/G2 = 0 dB, and C1 = 2 C2 gives
 Q = 0.707 with w0 = 1.414 G / C2.
 
 ## Pins
@@ -77,7 +78,8 @@ make test   # the measurement code's tests, then signoff run on every configurat
 ```
 
 `bash .ci/run` installs the packages the project uses and calls `make test`. A whole CI run on a
-clean clone took 6 minutes of wall time on 8 cores (measured once, with an empty HOME).
+clean clone, with an empty HOME, took 151 s of wall time on 8 cores, of which the sign-off run
+was about 130 s.
 
 ## Layout of the repository
 
