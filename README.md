@@ -78,8 +78,8 @@ make test   # the measurement code's tests, then signoff run on every configurat
 ```
 
 `bash .ci/run` installs the packages the project uses and calls `make test`. A whole CI run on a
-clean clone, with an empty HOME, took 151 s of wall time on 8 cores, of which the sign-off run
-was about 130 s.
+clean clone, with an empty HOME, took 151 s and 177 s of wall time in two runs on 8 cores, of
+which the sign-off run was 130 to 150 s.
 
 ## Layout of the repository
 
