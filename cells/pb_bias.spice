@@ -19,8 +19,8 @@ xmn2h ndrain2 ngate rtop vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.
 * 1.67 kOhm at tt, gm*R of xmn1a and xmn1b together 0.96
 * Segments have the width and nearly the length of a degeneration half, so head, width bias
 * and tempco track.
-xr1 rtop rmid vss sky130_fd_pr__res_high_po w=4 l=9
-xr2 rmid vss vss sky130_fd_pr__res_high_po w=4 l=9
+xr1 rtop rmid vss sky130_fd_pr__res_high_po_5p73 l=13.4
+xr2 rmid vss vss sky130_fd_pr__res_high_po_5p73 l=13.4
 
 * NMOS cascodes
 * hold both gm devices near 0.2 V drain, Vdsat 0.17 V at ff_hot

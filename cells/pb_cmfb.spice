@@ -22,8 +22,5 @@ xmlxc x pc xs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58
 xmly cs ctl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmlyc ctl pc cs vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* estimated wire loads
-cwctl ctl vss 5f
-cwx x vss 5f
 
 .ends pb_cmfb

@@ -16,13 +16,14 @@ xm1n fp inn s1n vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=8 ad=6.96 as=6.96 
 xm2p s1p ib vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=16 ad=5.57 as=5.57 pd=43.0 ps=43.0
 xm2n s1n ib vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=16 ad=5.57 as=5.57 pd=43.0 ps=43.0
 
-* degeneration R = 1.95 kOhm in two halves (N = gm1 R / 2 = 2.2), same width and poly as the bias cell
-xrdp s1p smid vss sky130_fd_pr__res_high_po w=4 l=8.7
-xrdn smid s1n vss sky130_fd_pr__res_high_po w=4 l=8.7
+* degeneration in two halves of 0.81 kOhm (N = gm1 R / 2 near 2), the kit's 5.73 um poly as in the bias cell
+xrdp s1p smid vss sky130_fd_pr__res_high_po_5p73 l=13
+xrdn s1n smid vss sky130_fd_pr__res_high_po_5p73 l=13
 
 * lead capacitors across each half cancel the folding pole's lag at 10 MHz (tau = 1.5 / wp)
+* Both name their source node first, so the mirrored drawing has both bottom plates on smid.
 xcdp s1p smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcdn smid s1n sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcdn s1n smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * PMOS folding sources: 177 uA fixed (20 fingers of the vbp replica) plus 70 uA steered by the
 * CMFB (8 x the ctl diode)
@@ -62,13 +63,5 @@ xmbn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.
 
 * common-mode feedback
 xcm sp sn vcm ctl ib vbpc vdd vss pb_cmfb
-
-* estimated wire loads
-cwfp fp vss 10f
-cwfn fn vss 10f
-cwsp s1p vss 5f
-cwsn s1n vss 5f
-cwop outp vss 15f
-cwon outn vss 15f
 
 .ends pb_gm
