@@ -25,17 +25,18 @@ xrdn s1n smid vss sky130_fd_pr__res_high_po_5p73 l=13
 xcdp s1p smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdn s1n smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* PMOS folding sources: 177 uA fixed (20 fingers of the vbp replica) plus 70 uA steered by the
-* CMFB (8 x the ctl diode)
-* The steered part is short so the ctl pole stays near 10 times the loop's unity gain.
-xm3p fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=5.8 pd=45.8 ps=45.8
-xm3n fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=20 ad=5.8 as=5.8 pd=45.8 ps=45.8
-xm3cp fp ctl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.16 pd=10.3 ps=10.3
-xm3cn fn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=8 ad=1.16 as=1.16 pd=10.3 ps=10.3
+* PMOS folding sources: about 180 uA fixed (20 fingers of the vbp replica) plus 70 uA steered by
+* the CMFB (8 x the ctl diode). 4 um fingers keep Vdsat near 0.3 V at ff_hot, so the source and
+* cascode both stay saturated at 1.71 V.
+* The steered part is short so the ctl pole stays well above the loop's unity gain.
+xm3p fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xm3n fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xm3cp fp ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=8 ad=2.9 as=2.9 pd=22.3 ps=22.3
+xm3cn fn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=8 ad=2.9 as=2.9 pd=22.3 ps=22.3
 
-* PMOS cascodes: lvt and short to keep the folding node light (pole near 1.2 GHz)
-xm4p outp vbpc fp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
-xm4n outn vbpc fn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=2.9 pd=21.2 ps=21.2
+* PMOS cascodes: lvt and short to keep the folding node light, wide for 0.25 V Vdsat at ff_hot
+xm4p outp vbpc fp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=8.7 pd=63.5 ps=63.5
+xm4n outn vbpc fn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=8.7 pd=63.5 ps=63.5
 
 * NMOS cascodes and sinks, 108 uA folding branch (12 fingers); 1.5 times the ss_cold signal peak
 xm5p outp vbnc dp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -43,22 +44,25 @@ xm5n outn vbnc dn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd
 xmnsp dp ib vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=12 ad=4.18 as=4.18 pd=32.3 ps=32.3
 xmnsn dn ib vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=12 ad=4.18 as=4.18 pd=32.3 ps=32.3
 
-* vbp, 10 uA through a replica of the output branch: sink and cascode below, folding source and
-* cascode above. Each device sits at the Vds of its twin, so the fixed sources keep their ratio
-* to the sinks at every corner and the CMFB only trims a small rest.
-xmbp1 vbpy ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xmbp4 vbp vbnc vbpy vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.5 ad=0.32 as=0.32 pd=2.78 ps=2.78
-xmbp2 vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmbp3 vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbp, 9 uA through a replica of the output branch: sink below, folding source and cascode above,
+* so the fixed sources keep their ratio to the sinks at every corner and the CMFB only trims a
+* small rest. The replica sink has no cascode because one at vbnc cannot stay saturated under vbp
+* at ff_hot; its Vds is vbp instead of the sinks' 0.26 V, which the 4.15 um replica finger absorbs.
+xmbp1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xmbp2 vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.15 l=1 ad=1.2 as=1.2 pd=8.88 ps=8.88
+xmbp3 vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* vbpc, 4.5 uA into a weak lvt diode: 0.71 V leaves 0.44 V across the folding sources
+* vbpc, 4.5 uA into a weak lvt diode: its overdrive sets the folding sources' Vds, and its
+* 1.6 um width keeps the PMOS cascodes saturated at 1.71 V and 85 C
 xmbc1 vbpc ib vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xmbc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+xmbc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 ad=0.46 as=0.46 pd=3.78 ps=3.78
 
 * vbnc, 4.4 uA into a weak diode: 1.12 V leaves 0.26 V across the sinks
-* Its source mirrors vbpc, not vbp: vbp's branch runs through a cascode at vbnc, and a loop
-* through both would have a stable state with no current at power-up.
-xmbn1 vbnc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=2 ad=0.23 as=0.23 pd=2.18 ps=2.18
+* Its source mirrors its own low-overdrive diode (xmbn4), fed from ib, so it stays saturated when
+* hot, and no loop through vbp can hold a state with no current at power-up.
+xmbn3 vbnq ib vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=1 ad=0.35 as=0.35 pd=2.98 ps=2.98
+xmbn4 vbnq vbnq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbn1 vbnc vbnq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbn2 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * common-mode feedback
