@@ -1,6 +1,7 @@
 * pb_capbank: fixed MIM and 5-bit binary MIM trim array per side, NMOS switches to vss
 
-* Defaults are the node-2 values. Node 1 uses cw=11.6 cl=11.6 nfix=43 wsw=4.
+* The unit size, fixed count and switch width of each node are set where pb_lpf_open places the
+* banks; the defaults here are only placeholders for a lone instance.
 .subckt pb_capbank p n t0 t1 t2 t3 t4 vss cw=8.2 cl=8.2 nfix=28 wsw=2
 
 * Every capacitor is m copies of the one unit cell, and every switch is m copies of one

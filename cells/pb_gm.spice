@@ -47,9 +47,9 @@ xmnsn dn ib vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=12 ad=4.18 as=4.18 pd=
 * vbp, 9 uA through a replica of the output branch: sink below, folding source and cascode above,
 * so the fixed sources keep their ratio to the sinks at every corner and the CMFB only trims a
 * small rest. The replica sink has no cascode because one at vbnc cannot stay saturated under vbp
-* at ff_hot; its Vds is vbp instead of the sinks' 0.26 V, which the 4.15 um replica finger absorbs.
+* at ff_hot; its Vds is vbp instead of the sinks' 0.26 V, which the 4.2 um replica finger absorbs.
 xmbp1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xmbp2 vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.15 l=1 ad=1.2 as=1.2 pd=8.88 ps=8.88
+xmbp2 vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
 xmbp3 vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vbpc, 4.5 uA into a weak lvt diode: its overdrive sets the folding sources' Vds, and its
