@@ -1,16 +1,17 @@
-# pleatbiquad: benches at the typical corner, project tests and sign-off
+# pleatbiquad: drawn transconductor, benches at the typical corner, project tests and sign-off
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := tune function hd3 noise power
 
-.PHONY: all bench test pytest signoff clean
+.PHONY: all bench test pytest signoff layout layout-png replica crossings clean
 
 all: bench
 
-# main figures of the filter at tt
-bench:
+# main figures of the filter at tt, on the extracted pb_gm
+bench: layout
 	$(SIGNOFF) sim signoff/lpf.toml $(MAIN_BENCHES) --corner tt
 
 test: pytest signoff
@@ -19,11 +20,26 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
+
+# drawn pb_gm: GDS under build/layout, PNG for the docs
+layout:
+	$(LAYOUT_PYTHON) layout/pb_gm.py
+
+layout-png: layout
+	$(LAYOUT_PYTHON) layout/render.py build/layout/pb_gm.gds doc/pb_gm_layout.png
+
+# replica devices of the headroom bench, after any change to the cells
+replica:
+	$(PYTHON) benches/post/replica.py
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: layout
+	$(PYTHON) benches/crossings.py -j 4
 
 clean:
 	rm -rf build

@@ -57,12 +57,13 @@ alterparam amp=$amp
 reset
 option temp=$runtemp
 option reltol=1e-4
-save outp outn
+save outp outn xdut.n1p xdut.n1n
 tran 0.25n 4u 0 0.25n
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
-linearize vout vocm
-wrdata hd3.dat vout vocm
+let n1cm = (v(xdut.n1p) + v(xdut.n1n))/2
+linearize vout vocm n1cm
+wrdata hd3.dat vout vocm n1cm
 .endc
 
 .end

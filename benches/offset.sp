@@ -5,10 +5,30 @@ pleatbiquad output offset and folding-branch currents, inputs shorted at 0.9 V, 
 .param code=12
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf
+* folding branch from a cell's supply current
+* The PMOS folding sources carry the two tails and both folding branches, and every other current
+* of the cell is mirrored from the reference ib that pb_bias gives it. In fingers against the two
+* of xmb0 (2.4 um, l = 1) these are:
+*   xm2p, xm2n (tails)           2 x 8
+*   xmbp1 (vbp replica)          0.5
+*   xmbc1 (vbpc)                 0.25
+*   xmbn3 (vbnq), and xmbn1      0.25 + 0.25, xmbn1 mirroring xmbn4 one to one
+*   xmta, xmtb (pb_cmfb)         2 x 0.5
+* That is 18.25 ib, but the tails sit at about 0.26 V against the diode's 0.76 V and carry 7.4 ib
+* each, so the schematic gives 16.95 at tt and ff_hot and 16.80 at ss_cold. With 16.95 each side's
+* branch, (I(vdd) - fixed_ratio ib) / 2, reads at most 1.1 uA below the cascode currents at all
+* three corners. The trade between the two CMFB loops of a node is common mode, so it moves both
+* sides of a cell alike. Measure fixed_ratio again after any change to these mirrors.
+.param fixed_ratio=16.95
 
-* supply, 100 ns ramp
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn vdd1 vdd2 vdd3 vdd4 vdd 0 pb_lpf_open
+
+* supply, 100 ns ramp, one 0 V source per cell
 vdd vdd 0 pwl(0 0 100n {vdd})
+vdd1 vdd vdd1 0
+vdd2 vdd vdd2 0
+vdd3 vdd vdd3 0
+vdd4 vdd vdd4 0
 
 * common-mode reference, also the input level, 500 Ohm per side
 vref ref 0 pwl(0 0 100n 0.9)
@@ -33,27 +53,36 @@ rt4 code4 t4 1k
 xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
 xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
 
+* fixed ratio, read back in control
+bratio ratio_probe 0 v={fixed_ratio}
+
 .control
 set num_threads=1
 
 * A transient from power-up, because a failed operating point would pass silently as a transient one.
-save outp outn
+* Each cell's reference is read at pb_bias's output cascode, a schematic cell in every run.
+save outp outn ratio_probe vdd1#branch vdd2#branch vdd3#branch vdd4#branch
 foreach cell 1 2 3 4
-  save @m.xdut.xg{$cell}.xmnsp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xg{$cell}.xmnsn.msky130_fd_pr__nfet_01v8[id]
+  save @m.xdut.xbias.xmpcout{$cell}.msky130_fd_pr__pfet_01v8_lvt[id]
 end
 tran 1n 5u 0 10n uic
 
 * averages over the last 0.5 us
-* Each current is unlet after use. A failed measure then stops the run rather than repeat the previous value.
+* Each value is unlet after use. A failed measure then stops the run rather than repeat the previous value.
 let vdiff = v(outp) - v(outn)
 meas tran vos avg vdiff from=4.5u to=5u > /dev/null
 echo "vos $&vos" > offset.dat
+meas tran ratio avg v(ratio_probe) from=4.5u to=5u > /dev/null
+echo "ratio $&ratio" >> offset.dat
 foreach cell 1 2 3 4
-  foreach side p n
-    meas tran ibranch avg @m.xdut.xg{$cell}.xmns{$side}.msky130_fd_pr__nfet_01v8[id] from=4.5u to=5u > /dev/null
-    echo "ibranch $&ibranch" >> offset.dat
-    unlet ibranch
-  end
+  meas tran supply avg i(vdd{$cell}) from=4.5u to=5u > /dev/null
+  echo "supply $&supply" >> offset.dat
+  unlet supply
+  let reference = abs(@m.xdut.xbias.xmpcout{$cell}.msky130_fd_pr__pfet_01v8_lvt[id])
+  meas tran ib avg reference from=4.5u to=5u > /dev/null
+  echo "reference $&ib" >> offset.dat
+  unlet ib
+  unlet reference
 end
 .endc
 

@@ -42,14 +42,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save xdut.n1p xdut.n1n outp outn vcm xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 vdd#branch
+save xdut.n1p xdut.n1n outp outn vcm xdut.xopen.ib1 xdut.xopen.ib2 xdut.xopen.ib3 xdut.xopen.ib4 vdd#branch
 run
 let cm1 = (v(xdut.n1p) + v(xdut.n1n))/2
 let cm2 = (v(outp) + v(outn))/2
-let b1 = v(xdut.ib1)
-let b2 = v(xdut.ib2)
-let b3 = v(xdut.ib3)
-let b4 = v(xdut.ib4)
+let b1 = v(xdut.xopen.ib1)
+let b2 = v(xdut.xopen.ib2)
+let b3 = v(xdut.xopen.ib3)
+let b4 = v(xdut.xopen.ib4)
 let idd = -i(vdd)
 linearize cm1 cm2 vcm b1 b2 b3 b4 idd
 wrdata startup.dat cm1 cm2 vcm b1 b2 b3 b4 idd

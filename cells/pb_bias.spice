@@ -44,13 +44,14 @@ xmpc2 pgate pcasc psrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.
 xmp3 ncasc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * same density as xmnc1
 xmncd ncasc ncasc ntriode vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* triode, 0.20 V at tt (0.14 ss_cold, 0.27 ff_hot); 1.25 um keeps the gm devices 50 mV into
-* saturation at ss_cold
+* 1.25 um keeps the gm devices 50 mV into saturation at ss_cold
+* triode, 0.20 V at tt (0.14 ss_cold, 0.27 ff_hot)
 xmnct ntriode ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * PMOS cascode bias
-* copy of the ncasc stack, 10 uA, its lower device in triode as xmnct
+* copy of the ncasc stack, 10 uA
 xmnsa pcasc ncasc nsink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* triode, as xmnct
 xmnsb nsink ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 * same density as xmpc1
 xmpcd pcasc pcasc ptriode vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -73,7 +74,7 @@ xmpcout4 ib4 pcasc psrcout4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 a
 * With xmstart removed the cell stays off after a supply ramp, so keep leakage paths off ngate and pgate.
 * 0.5 uA standing current
 xmpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* switch in triode, holds kick below 10 mV once ngate is up
+* triode switch, holds kick below 10 mV once ngate is up
 xmsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -25,31 +25,32 @@ xrdn s1n smid vss sky130_fd_pr__res_high_po_5p73 l=13
 xcdp s1p smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xcdn s1n smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* PMOS folding sources: about 180 uA fixed (20 fingers of the vbp replica) plus 70 uA steered by
-* the CMFB (8 x the ctl diode). 4 um fingers keep Vdsat near 0.3 V at ff_hot, so the source and
+* PMOS folding sources: about 210 uA fixed (20 fingers of the vbp replica) plus 80 uA steered by
+* the CMFB (8 x the ctl diode). 4.6 um fingers keep Vdsat near 0.3 V at ff_hot, so the source and
 * cascode both stay saturated at 1.71 V.
 * The steered part is short so the ctl pole stays well above the loop's unity gain.
-xm3p fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
-xm3n fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=20 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xm3p fp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=1 nf=20 ad=13.34 as=13.34 pd=97.8 ps=97.8
+xm3n fn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=92 l=1 nf=20 ad=13.34 as=13.34 pd=97.8 ps=97.8
 xm3cp fp ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=8 ad=2.9 as=2.9 pd=22.3 ps=22.3
 xm3cn fn ctl vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=8 ad=2.9 as=2.9 pd=22.3 ps=22.3
 
-* PMOS cascodes: lvt and short to keep the folding node light, wide for 0.25 V Vdsat at ff_hot
-xm4p outp vbpc fp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=8.7 pd=63.5 ps=63.5
-xm4n outn vbpc fn vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=12 ad=8.7 as=8.7 pd=63.5 ps=63.5
+* PMOS cascodes: lvt and short to keep the folding node light, wide for 0.2 V Vdsat at ff_hot
+xm4p outp vbpc fp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6
+xm4n outn vbpc fn vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=16 ad=11.6 as=11.6 pd=84.6 ps=84.6
 
-* NMOS cascodes and sinks, 108 uA folding branch (12 fingers); 1.5 times the ss_cold signal peak
-xm5p outp vbnc dp vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xm5n outn vbnc dn vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=1.74 pd=12.6 ps=12.6
-xmnsp dp ib vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=12 ad=4.18 as=4.18 pd=32.3 ps=32.3
-xmnsn dn ib vss vss sky130_fd_pr__nfet_01v8 w=28.8 l=1 nf=12 ad=4.18 as=4.18 pd=32.3 ps=32.3
+* NMOS cascodes and sinks, 144 uA folding branch (16 fingers), so the branch keeps 65 uA at ss_cold
+* when the two CMFB loops of a node trade current at 3 sigma
+xm5p outp vbnc dp vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xm5n outn vbnc dn vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmnsp dp ib vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=16 ad=5.57 as=5.57 pd=43.0 ps=43.0
+xmnsn dn ib vss vss sky130_fd_pr__nfet_01v8 w=38.4 l=1 nf=16 ad=5.57 as=5.57 pd=43.0 ps=43.0
 
 * vbp, 9 uA through a replica of the output branch: sink below, folding source and cascode above,
 * so the fixed sources keep their ratio to the sinks at every corner and the CMFB only trims a
 * small rest. The replica sink has no cascode because one at vbnc cannot stay saturated under vbp
-* at ff_hot; its Vds is vbp instead of the sinks' 0.26 V, which the 4.2 um replica finger absorbs.
+* at ff_hot; its Vds is vbp instead of the sinks' 0.25 V, which the 3.96 um replica finger absorbs.
 xmbp1 vbp ib vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=1 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xmbp2 vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4.2 l=1 ad=1.22 as=1.22 pd=8.98 ps=8.98
+xmbp2 vbpx vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.96 l=1 ad=1.15 as=1.15 pd=8.5 ps=8.5
 xmbp3 vbp vbpc vbpx vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * vbpc, 4.5 uA into a weak lvt diode: its overdrive sets the folding sources' Vds, and its

@@ -33,7 +33,7 @@ test or run that covers it in this project. The last column says whether that te
        following 1/R within 1.5%.
      - Row cutoff at every corner with the code printed (bench tune). Crossing runs with passives
        against transistors.
-     - tune: yes. Crossing runs: no
+     - yes
    * - R3
      - Two CMFB loops act on each node. Their offset difference trades folding current between the
        two cells, which the offset row does not see.
@@ -62,7 +62,7 @@ test or run that covers it in this project. The last column says whether that te
      - serious
      - Headroom table with an ff_hot column, NMOS stack under 0.60 V at tt.
      - Rows hd3 and output_cm at ff_hot. Crossing run fast and hot at 1.71 V.
-     - Rows: yes. Crossing run: no
+     - yes
    * - R7
      - A rejection figure only grows when the filter is wrong, so a dead damping cell or a bias
        stuck low still passes.
@@ -70,7 +70,7 @@ test or run that covers it in this project. The last column says whether that te
      - Figure mask_db, the largest departure of the 1, 10 and 30 MHz tone gains from the 10 MHz
        Butterworth response, from power-up.
      - Rows function_tt and function (bench function). A planted fault that kills the damping cell.
-     - Bench: yes. Planted fault: no
+     - yes
    * - R8
      - A start-up figure from the supply current alone reads a dead cell or a dead bias cell as
        settled.
@@ -79,7 +79,7 @@ test or run that covers it in this project. The last column says whether that te
        agree within 5% and the supply current holds within 2%.
      - Row startup at both ramps and every corner (bench startup). A planted fault that
        disconnects the start-up device.
-     - Bench: yes. Planted fault: no
+     - yes
    * - R9
      - At N = 3 the cell draws 534 uA before its CMFB and bias, over budget.
      - moderate
@@ -93,3 +93,106 @@ test or run that covers it in this project. The last column says whether that te
        offset comes from a short transient; CI is timed on a clean clone.
      - Wall time of .ci/run on a clean clone, recorded in the README.
      - yes
+
+Review of the first whole filter and of the drawn-core and model plan
+---------------------------------------------------------------------
+
+The first whole filter was then read device by device at every corner, and the plan's sections on
+the drawn core and the model were worked through by hand. A later reading of the plan and the
+specification added R20. R15 to R18 concern the model, which is the next step of the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - R11
+     - The output common mode read 0.876 V at ss_cold with the tone, 6 mV inside its limit, because
+       the low-gain CMFB turns the ratio error of the fixed folding sources into a large voltage.
+     - serious
+     - The replica that sets the fixed sources lost its cascode, which starved its sink at ss_cold,
+       and its finger was set for a common mode near vcm. Both nodes now sit within 9 mV of vcm at
+       every corner and crossing with the cell's K unchanged.
+     - Row output_cm at every corner, with node 1's common mode printed beside it (bench hd3).
+       Crossing runs.
+     - yes
+   * - R12
+     - Devices meant to be saturated were not: xmbn1 in triode at ff_hot, the replica cascode at
+       its edge, the steered folding sources 11 mV from it at ss_cold.
+     - moderate
+     - Re-sized PMOS stack, a low-overdrive diode for the vbnc source, no replica cascode, wider
+       DDA pairs. Devices meant to run in triode say so in a comment line directly above them.
+     - Project row headroom (bench headroom, replica devices driven at the filter's own node
+       voltages, so it also reads the extracted cell). Crossing runs.
+     - yes
+   * - R13
+     - The offset bench probed devices inside pb_gm, which the extracted netlist renumbers, and
+       read the sinks, whose current the trade between two CMFB loops cannot move.
+     - serious
+     - Each cell's folding branch comes from its own supply current, less its mirrored tail and
+       bias currents. The branch was raised to 144 uA at tt, because the new figure showed the
+       trade taking one sample to 60 uA at ss_cold.
+     - Rows offset and branch_min on the extracted cell (bench offset, one 0 V source per cell
+       supply through pb_lpf_open).
+     - yes
+   * - R14
+     - The lead MIMs were named s1p-smid and smid-s1n, so a mirrored drawing fails LVS, and the
+       extracted source-node capacitance moves the phase of G.
+     - moderate
+     - Both MIMs name their source node first and are drawn mirrored with both bottom plates on
+       smid. The trim rows are judged on the extracted cell.
+     - LVS in signoff/gm.toml. Rows gm_phase, trim_step and trim_span on the extracted cell.
+     - yes
+   * - R15
+     - A model compared at the trimmed code only would pass with two bits swapped, since the
+       corner codes are 0 and 31.
+     - serious
+     - The model bench compares all 32 codes.
+     - Row model_fc at every corner.
+     - no (model step)
+   * - R16
+     - A model bench listing only pb_gm and pb_capbank cannot build pb_lpf, and an ideal reference
+       current reads G about 7% off at the extreme corners.
+     - serious
+     - The model bench lists pb_gm, pb_cmfb, pb_bias and pb_capbank and biases its block runs from
+       pb_bias.
+     - Row model_fc at ss_cold and ff_hot.
+     - no (model step)
+   * - R17
+     - A common-mode hold built as a conductance to vcm loads the differential mode with K, which
+       is larger than G, and Q collapses.
+     - moderate
+     - The hold is equal currents K (vcm - v_cm) into both outputs. g_o and C_o come from a purely
+       differential drive.
+     - Row model_fc.
+     - no (model step)
+   * - R18
+     - The cell leads at ss_cold, which an internal RC cannot give, so a fitted negative RC makes
+       every model transient diverge.
+     - moderate
+     - A signed phase term G (v + tau dv/dt) with a fixed far pole.
+     - Row model_fc at ss_cold. The datasheet's model transients.
+     - no (model step)
+   * - R19
+     - The poly resistors were 4 um wide, a width that Magic's generator does not draw and the kit
+       does not calibrate.
+     - serious
+     - Both cells use sky130_fd_pr__res_high_po_5p73, re-sized in length.
+     - LVS in signoff/gm.toml. Rows cutoff and drift on the extracted cell.
+     - yes
+   * - R20
+     - The benches load each output with 2 pF to vss, which also loads the common-mode loop. An ADC
+       whose capacitor floats between the outputs, or whose switches are open, removes it, so the
+       loop's unity gain rises about 1.5 times and code 0 with the load is not the lightest node.
+     - moderate
+     - The cmloop bench also breaks node 2 at code 0 with the ADC capacitors removed, and pm_deg is
+       the worst of its three cases. That case is the worst at every corner, and it meets 45
+       degrees with the loop unchanged.
+     - Row cm_stability at every corner (bench cmloop).
+     - yes
+

@@ -84,3 +84,48 @@ that far apart put about 0.05% of noise on each step, and the first step read 2.
 array's true step was 2.24%. The trim bench now sweeps 400 points per decade, which reads a
 smooth set of steps (2.19% down to 1.35% at tt). The fixed parts of both nodes were then set from
 the filter's own fc(k) to put x between the span and step limits at every corner.
+
+Poly resistor at a width the kit does not draw
+----------------------------------------------
+The degeneration halves and the bias cell's resistor were res_high_po strips 4 um wide. Magic's
+generator draws the P+ poly resistor, and the kit calibrates it, only at 0.35, 0.69, 1.41, 2.85
+and 5.73 um, so the drawn cell could not have held the simulated device. Both cells now use
+sky130_fd_pr__res_high_po_5p73: 13 um per degeneration half and 13.4 um per bias segment give the
+same 0.81 and 0.83 kOhm as before at tt (1 V across, checked in ngspice).
+
+PMOS stack out of saturation at low supply and high temperature
+----------------------------------------------------------------
+With the operating point of every device printed at the corners and crossings, the PMOS cascodes
+ran 55 mV into triode at ff, 1.71 V and 85 C, while the steered folding sources had only 10 mV of
+margin at ss_cold. The cascode gate vbpc comes from a weak lvt diode whose overdrive roughly doubles
+from cold to hot, and the folding sources and cascodes ran at high current density, so there was
+no bias that fitted both ends. The folding sources went to 4 um fingers (40 to 80 um), the cascodes
+from 20 to 60 um, the steered sources and the CMFB diodes 2.5 times wider, and the vbpc diode from
+0.8 to 1.6 um. Every device of pb_gm and pb_cmfb now has at least 55 mV at every corner and
+crossing.
+
+vbnc source in triode when hot
+------------------------------
+xmbn1, the source of the NMOS cascode bias, mirrored the vbpc diode, whose overdrive reaches
+0.92 V at ff_hot. Its Vdsat of 0.73 V was above the 0.67 V it had. It now mirrors a diode of its
+own (xmbn4, 4/1 lvt) fed from ib through xmbn3, with Vdsat near 0.28 V when hot. The new branch
+is fed from the reference alone, so it adds no loop that could hold a state with no current.
+
+Replica cascode that could not be saturated
+-------------------------------------------
+The vbp replica had an NMOS cascode at vbnc under its PMOS diode. Its margin is vbp - vbnc + Vth,
+whatever its size, which came to 0.2 mV at ff_hot and -128 mV at 1.71 V and 85 C. At ss_cold it
+also left the replica sink 35 mV from the edge, so the fixed folding sources ran 4.5% short of
+their tt ratio and the output common mode fell 18 mV below vcm (24 mV with the tone). The cascode
+was removed. The replica sink now sits at vbp, and the replica finger width (4.2 um against the
+sources' 4 um fingers) was set so the idle common mode stays within 8 mV of vcm at every corner
+and crossing.
+
+DDA tails at the edge when hot
+------------------------------
+The DDA tails had 36 mV of margin at ff_hot, under pairs whose Vgs left their common source at
+0.25 V. Low-threshold pairs were tried first: they freed the tails but left the pairs' drains too
+low under the standard-threshold diode loads at ss with low passives (42 mV), and low-threshold
+loads could not hold their own cascodes (down to -197 mV at ff_hot). The pairs stayed standard and
+went to 16/1 in two fingers, which lowers their Vgs in weak inversion and halves their offset
+area; the tails now have at least 62 mV.

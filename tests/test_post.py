@@ -135,28 +135,52 @@ def test_function_short_record(tmp_path):
 
 # hd3
 
-def write_hd3(folder, amplitude, hd3_db, cm=0.9):
+def write_hd3(folder, amplitude, hd3_db, cm=0.9, node1_cm=0.9, columns=("vout", "vocm", "n1cm")):
     time = np.arange(0, 4e-6 + 1e-13, 0.5e-9)
     omega = 2 * np.pi * 2e6
     vout = amplitude * np.sin(omega * time) + amplitude * 10 ** (hd3_db / 20) * np.cos(3 * omega * time + 1.0)
     vocm = cm + 0.004 * np.cos(2 * omega * time)
-    benchdata.write_wrdata(folder / "hd3.dat", "time", time, {"vout": vout, "vocm": vocm})
+    n1cm = node1_cm + 0.006 * np.sin(2 * omega * time + 0.3)
+    data = {"vout": vout, "vocm": vocm, "n1cm": n1cm}
+    benchdata.write_wrdata(folder / "hd3.dat", "time", time, {name: data[name] for name in columns})
 
 
 @pytest.mark.parametrize("hd3_db", [-40.0, -52.5])
 def test_hd3(tmp_path, hd3_db):
-    write_hd3(tmp_path, 0.15, hd3_db, cm=0.91)
+    write_hd3(tmp_path, 0.15, hd3_db, cm=0.91, node1_cm=0.883)
     values, _ = figures("hd3", tmp_path)
-    assert list(values) == ["hd3_dbc", "out_cm_v", "out_vpp"]
+    assert list(values) == ["hd3_dbc", "out_cm_v", "n1_cm_v", "out_vpp"]
     assert values["hd3_dbc"] == pytest.approx(hd3_db, abs=0.02)
     assert values["out_cm_v"] == pytest.approx(0.91, abs=1e-5)
+    assert values["n1_cm_v"] == pytest.approx(0.883, abs=1e-5)
     assert values["out_vpp"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_hd3_node1_apart_from_output(tmp_path):
+    write_hd3(tmp_path, 0.15, -45, cm=0.874, node1_cm=0.921)
+    values, _ = figures("hd3", tmp_path)
+    assert values["out_cm_v"] == pytest.approx(0.874, abs=1e-5)
+    assert values["n1_cm_v"] == pytest.approx(0.921, abs=1e-5)
+
+
+def test_hd3_node1_window(tmp_path):
+    # node 1 settles from 0.7 V; only the last 2 us count
+    write_hd3(tmp_path, 0.15, -45)
+    time = np.arange(0, 4e-6 + 1e-13, 0.5e-9)
+    omega = 2 * np.pi * 2e6
+    benchdata.write_wrdata(tmp_path / "hd3.dat", "time", time, {
+        "vout": 0.15 * np.sin(omega * time), "vocm": np.full(len(time), 0.9),
+        "n1cm": np.where(time < 2e-6, 0.7, 0.895)})
+    values, _ = figures("hd3", tmp_path)
+    assert values["n1_cm_v"] == pytest.approx(0.895, abs=1e-4)
 
 
 def test_hd3_rejects(tmp_path):
     write_hd3(tmp_path, 0.0, -40)
     fails("hd3", tmp_path, "no 2 MHz tone in vout")
     fails("hd3", tmp_path / "x", "not a directory")
+    write_hd3(tmp_path, 0.15, -40, columns=("vout", "vocm"))
+    fails("hd3", tmp_path, "no column n1cm")
 
 
 # tune
@@ -275,48 +299,75 @@ def test_trim_rejects(tmp_path):
 
 # cmloop
 
-def write_cmloop(folder, first, second):
+CMLOOP = ["t1", "t2", "t2_unloaded"]
+
+
+def write_cmloop(folder, *loops, names=CMLOOP):
     freq = benchdata.log_sweep(1e3, 1e10, 100)
-    benchdata.write_wrdata(folder / "cmloop.dat", "frequency", freq, {"t1": first(freq), "t2": second(freq)})
+    benchdata.write_wrdata(folder / "cmloop.dat", "frequency", freq,
+                           {name: loop(freq) for name, loop in zip(names, loops)})
 
 
-@pytest.mark.parametrize("order", ["worse second", "worse first"])
-def test_cmloop_worst(tmp_path, order):
-    good = (300, 1e5, 60e6)
-    poor = (300, 1e5, 20e6)
-    loops = (good, poor) if order == "worse second" else (poor, good)
-    write_cmloop(tmp_path, lambda f: benchdata.two_pole(f, *loops[0]),
-                 lambda f: benchdata.two_pole(f, *loops[1]))
+GOOD = (300, 1e5, 60e6)
+POOR = (300, 1e5, 20e6)
+FAIR = (300, 1e5, 35e6)
+
+
+@pytest.mark.parametrize("worst", [0, 1, 2])
+def test_cmloop_worst(tmp_path, worst):
+    loops = [GOOD, FAIR, GOOD]
+    loops[worst] = POOR
+    if worst == 1:
+        loops[2] = FAIR
+    write_cmloop(tmp_path, *(lambda f, loop=loop: benchdata.two_pole(f, *loop) for loop in loops))
     values, stderr = figures("cmloop", tmp_path)
-    assert list(values) == ["pm_deg", "pm1_deg", "pm2_deg", "fu1_mhz", "fu2_mhz"]
-    (fu1, pm1), (fu2, pm2) = benchdata.two_pole_margin(*loops[0]), benchdata.two_pole_margin(*loops[1])
-    assert values["pm1_deg"] == pytest.approx(pm1, abs=0.1)
-    assert values["pm2_deg"] == pytest.approx(pm2, abs=0.1)
-    assert values["fu1_mhz"] == pytest.approx(fu1 / 1e6, rel=2e-3)
-    assert values["fu2_mhz"] == pytest.approx(fu2 / 1e6, rel=2e-3)
-    assert values["pm_deg"] == pytest.approx(min(pm1, pm2), abs=0.1)
-    assert abs(pm1 - pm2) > 10
+    assert list(values) == ["pm_deg", "pm1_deg", "pm2_deg", "pm2_unloaded_deg",
+                            "fu1_mhz", "fu2_mhz", "fu2_unloaded_mhz"]
+    expected = [benchdata.two_pole_margin(*loop) for loop in loops]
+    for (fu, pm), case in zip(expected, ["1", "2", "2_unloaded"]):
+        assert values[f"pm{case}_deg"] == pytest.approx(pm, abs=0.1)
+        assert values[f"fu{case}_mhz"] == pytest.approx(fu / 1e6, rel=2e-3)
+    assert values["pm_deg"] == pytest.approx(expected[worst][1], abs=0.1)
+    assert min(pm for fu, pm in expected) == expected[worst][1]
+    assert sorted(pm for fu, pm in expected)[1] - expected[worst][1] > 10
     assert stderr == ""
 
 
-def test_cmloop_sign(tmp_path):
-    write_cmloop(tmp_path, lambda f: -benchdata.two_pole(f, 300, 1e5, 60e6),
-                 lambda f: benchdata.two_pole(f, 300, 1e5, 60e6))
+def test_cmloop_unloaded_is_faster(tmp_path):
+    write_cmloop(tmp_path, lambda f: benchdata.two_pole(f, *GOOD), lambda f: benchdata.two_pole(f, *GOOD),
+                 lambda f: benchdata.two_pole(f, 450, 1e5, 60e6))
+    values, _ = figures("cmloop", tmp_path)
+    fu, pm = benchdata.two_pole_margin(450, 1e5, 60e6)
+    assert values["fu2_unloaded_mhz"] == pytest.approx(fu / 1e6, rel=2e-3)
+    assert values["fu2_unloaded_mhz"] > 1.3 * values["fu2_mhz"]
+    assert values["pm_deg"] == pytest.approx(pm, abs=0.1)
+
+
+@pytest.mark.parametrize("flipped", CMLOOP)
+def test_cmloop_sign(tmp_path, flipped):
+    loops = [(lambda f: -benchdata.two_pole(f, *GOOD)) if name == flipped else
+             (lambda f: benchdata.two_pole(f, *GOOD)) for name in CMLOOP]
+    write_cmloop(tmp_path, *loops)
     values, stderr = figures("cmloop", tmp_path)
-    assert values["pm1_deg"] == 0.0
-    assert values["pm2_deg"] == pytest.approx(benchdata.two_pole_margin(300, 1e5, 60e6)[1], abs=0.1)
+    margin = benchdata.two_pole_margin(*GOOD)[1]
+    for name, case in zip(CMLOOP, ["1", "2", "2_unloaded"]):
+        assert values[f"pm{case}_deg"] == (0.0 if name == flipped else pytest.approx(margin, abs=0.1))
     assert values["pm_deg"] == 0.0
-    assert "t1 is positive feedback" in stderr
+    assert f"{flipped} is positive feedback" in stderr
 
 
 def test_cmloop_rejects(tmp_path):
-    write_cmloop(tmp_path, lambda f: benchdata.two_pole(f, 300, 1e5, 60e6),
+    write_cmloop(tmp_path, lambda f: benchdata.two_pole(f, *GOOD), lambda f: benchdata.two_pole(f, *GOOD),
                  lambda f: benchdata.two_pole(f, 0.5, 1e5, 60e6))
-    fails("cmloop", tmp_path, "t2: .*below 1 at every frequency")
-    freq = benchdata.log_sweep(1e3, 1e10, 100)
+    fails("cmloop", tmp_path, "t2_unloaded: .*below 1 at every frequency")
+    write_cmloop(tmp_path, lambda f: benchdata.two_pole(f, *GOOD), lambda f: benchdata.two_pole(f, *GOOD))
+    fails("cmloop", tmp_path, "no column t2_unloaded")
+    freq = benchdata.log_sweep(1e3, 1e7, 100)
     benchdata.write_wrdata(tmp_path / "cmloop.dat", "frequency", freq,
-                           {"t1": benchdata.two_pole(freq, 300, 1e5, 6e7)})
-    fails("cmloop", tmp_path, "no column t2")
+                           {name: benchdata.two_pole(freq, *GOOD) for name in CMLOOP})
+    fails("cmloop", tmp_path, "t1: .*does not fall through 1")
+    (tmp_path / "cmloop.dat").write_text("frequency t1 t2\n")
+    fails("cmloop", tmp_path, "0 data rows")
 
 
 # startup
@@ -390,20 +441,63 @@ def test_startup_rejects(tmp_path):
 
 # offset
 
-@pytest.mark.parametrize("smallest_at", [0, 7])
+IB = 19.5e-6
+RATIO = 16.6
+
+
+def offset_pairs(supplies, references=(IB,) * 4, ratio=RATIO, vos=-4.2e-3):
+    pairs = [("vos", vos), ("ratio", ratio)]
+    for supply, reference in zip(supplies, references):
+        pairs += [("supply", supply), ("reference", reference)]
+    return pairs
+
+
+def branch(supply, reference=IB, ratio=RATIO):
+    return (supply - ratio * reference) / 2
+
+
+@pytest.mark.parametrize("smallest_at", [0, 3])
 def test_offset(tmp_path, smallest_at):
-    branches = [21e-6, 20.5e-6, 22e-6, 19.8e-6, 20.1e-6, 23e-6, 21.5e-6, 20.9e-6]
-    branches[smallest_at] = 12.5e-6
-    benchdata.write_params(tmp_path / "offset.dat", [("vos", -4.2e-3)] + [("ibranch", i) for i in branches])
+    supplies = [542e-6, 545e-6, 548e-6, 551e-6]
+    supplies[smallest_at] = 500e-6
+    benchdata.write_params(tmp_path / "offset.dat", offset_pairs(supplies))
     values, _ = figures("offset", tmp_path)
-    assert values == {"vos_mv": pytest.approx(-4.2), "ifold_min_ua": pytest.approx(12.5)}
-    assert list(values) == ["vos_mv", "ifold_min_ua"]
+    assert list(values) == ["vos_mv", "ifold_min_ua", "ifold1_ua", "ifold2_ua", "ifold3_ua", "ifold4_ua"]
+    assert values["vos_mv"] == pytest.approx(-4.2)
+    # (500 - 16.6 x 19.5) / 2 = 88.15 uA
+    assert values["ifold_min_ua"] == pytest.approx(88.15, abs=1e-3)
+    for cell, supply in enumerate(supplies, start=1):
+        assert values[f"ifold{cell}_ua"] == pytest.approx(1e6 * branch(supply), abs=1e-3)
+
+
+@pytest.mark.parametrize("starved_at", [1, 2])
+def test_offset_reference_sets_branch(tmp_path, starved_at):
+    # equal supplies, one cell with a larger reference: that cell has the least left for its branches
+    references = [IB] * 4
+    references[starved_at] = 21e-6
+    benchdata.write_params(tmp_path / "offset.dat", offset_pairs([542e-6] * 4, references))
+    values, _ = figures("offset", tmp_path)
+    assert values["ifold_min_ua"] == pytest.approx(1e6 * branch(542e-6, 21e-6), abs=1e-3)
+    assert values[f"ifold{starved_at + 1}_ua"] == values["ifold_min_ua"]
+    assert values["ifold_min_ua"] < values[f"ifold{4 - starved_at}_ua"] - 12
+
+
+def test_offset_uses_ratio(tmp_path):
+    benchdata.write_params(tmp_path / "offset.dat", offset_pairs([542e-6] * 4, ratio=18))
+    values, _ = figures("offset", tmp_path)
+    assert values["ifold_min_ua"] == pytest.approx(95.5, abs=1e-3)
 
 
 @pytest.mark.parametrize("pairs, message", [
-    ([("vos", 1e-3)] + [("ibranch", 2e-5)] * 7, "7 values of ibranch, 8 expected"),
-    ([("vos", 1e-3)] + [("ibranch", 2e-5)] * 9, "9 values of ibranch, 8 expected"),
-    ([("ibranch", 2e-5)] * 8, "0 values of vos"),
+    (offset_pairs([542e-6] * 3), "3 values of supply, 4 expected"),
+    (offset_pairs([542e-6] * 4) + [("supply", 542e-6)], "5 values of supply, 4 expected"),
+    (offset_pairs([542e-6] * 4)[1:], "0 values of vos"),
+    ([pair for pair in offset_pairs([542e-6] * 4) if pair[0] != "ratio"], "0 values of ratio"),
+    ([pair for pair in offset_pairs([542e-6] * 4) if pair != ("reference", IB)] + [("reference", IB)] * 3,
+     "3 values of reference, 4 expected"),
+    (offset_pairs([542e-6, -542e-6, 542e-6, 542e-6]), "cell 2: .* must both be positive"),
+    (offset_pairs([542e-6] * 4, references=(IB, IB, IB, 0.0)), "cell 4: .* must both be positive"),
+    (offset_pairs([542e-6] * 4, ratio=0), "ratio 0.0 is not positive"),
 ])
 def test_offset_counts(tmp_path, pairs, message):
     benchdata.write_params(tmp_path / "offset.dat", pairs)
@@ -411,9 +505,11 @@ def test_offset_counts(tmp_path, pairs, message):
 
 
 def test_offset_garbled(tmp_path):
-    (tmp_path / "offset.dat").write_text("vos = 1e-3\n" + "ibranch 2e-5\n" * 8)
+    (tmp_path / "offset.dat").write_text("vos = 1e-3\n" + "supply 5e-4\n" * 4)
     fails("offset", tmp_path, "line 1: .* is not 'name value'")
     fails("offset", tmp_path / "x", "not a directory")
+    (tmp_path / "offset.dat").unlink()
+    fails("offset", tmp_path, "offset.dat: No such file")
 
 
 # gmcell
