@@ -21,9 +21,10 @@ xrdp s1p smid vss sky130_fd_pr__res_high_po_5p73 l=13
 xrdn s1n smid vss sky130_fd_pr__res_high_po_5p73 l=13
 
 * lead capacitors across each half cancel the folding pole's lag at 10 MHz (tau = 1.5 / wp)
+* 9.75 um puts the extracted cell's phase midway in its window at ss_cold and ff_hot.
 * Both name their source node first, so the mirrored drawing has both bottom plates on smid.
-xcdp s1p smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcdn s1n smid sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcdp s1p smid sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
+xcdn s1n smid sky130_fd_pr__cap_mim_m3_1 w=9.75 l=9.75
 
 * PMOS folding sources: about 210 uA fixed (20 fingers of the vbp replica) plus 80 uA steered by
 * the CMFB (8 x the ctl diode). 4.6 um fingers keep Vdsat near 0.3 V at ff_hot, so the source and

@@ -34,7 +34,7 @@ DEVICES = {
     "xmlyc": ("pfet_01v8_lvt", 2, 0.35, 1),
 }
 RES_L = 13
-MIM_W = MIM_L = 10
+MIM_W = MIM_L = 9.75
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout")
