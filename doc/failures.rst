@@ -127,5 +127,30 @@ The DDA tails had 36 mV of margin at ff_hot, under pairs whose Vgs left their co
 0.25 V. Low-threshold pairs were tried first: they freed the tails but left the pairs' drains too
 low under the standard-threshold diode loads at ss with low passives (42 mV), and low-threshold
 loads could not hold their own cascodes (down to -197 mV at ff_hot). The pairs stayed standard and
-went to 16/1 in two fingers, which lowers their Vgs in weak inversion and halves their offset
-area; the tails now have at least 62 mV.
+went to 16/1 in two fingers, which lowers their Vgs in weak inversion and doubles their gate
+area against offset; the tails now have at least 62 mV.
+
+Folding branch traded away at ss_cold
+-------------------------------------
+Once each cell's folding branch was read from its own supply current, rather than from the sinks
+that its mirrors fix, 8 of 30 mismatch samples at ss_cold read under the 65 uA row, the lowest
+60.1 uA: the two CMFB loops of a node trade current through their shared output, and the 77 uA
+branch at ss_cold had too little to give. The sinks went from 12 to 16 fingers (144 uA at tt), the
+fixed folding sources to 4.6 um fingers and the PMOS cascodes to 80 um with them, and the NMOS
+cascodes to 16 um so the sinks keep their Vds. The lowest sample now reads 72.9 uA on the extracted
+cell, and the supply power at tt rose from 4.28 to 4.80 mW.
+
+Headroom bench blind inside the extracted cell
+----------------------------------------------
+The headroom bench first read the nets of pb_cmfb by their hierarchical names (xg1.xcm.x). The
+extracted pb_gm is flat and names them xg1.xcm_x, so every run on the drawn cell stopped with no
+value. The replica generator now reads which cells signoff/lpf.toml simulates from their layout and
+names the nets inside them as the extraction does.
+
+Phase of G off centre once the cell was drawn
+---------------------------------------------
+With the PMOS stack re-sized, the folding node's pole moved up and the 10 um lead capacitors
+over-compensated it: the drawn cell read -0.180 degrees at ss_cold against the 0.2 degree window,
+with 0.139 at ff_hot. The lead capacitors went to 9.75 um, which reads -0.156 and 0.154 on the
+extracted cell.
+

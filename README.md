@@ -36,63 +36,101 @@ Q = 0.707 with w0 = 1.414 G / C2.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/lpf.toml` on the schematic
-netlists (no block is drawn yet), with the kit's models at each corner: tt (1.8 V, 27 C),
-ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). The
-trim code is found by each bench at 27 C and 1.8 V and then held; it came out as 12 at tt, 0 at
-ss_cold and 31 at ff_hot.
+Every filter figure below comes from one run of `signoff run signoff/lpf.toml` (run folder
+full2, 2026-12-20) with the kit's models at each corner: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C,
+resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). The four transconductors are the
+drawn pb_gm, extracted by Magic with its wiring capacitance (no wire resistance). pb_bias and
+pb_capbank are still schematics with estimated wire loads, which is why the sign-off table calls
+the rows "met on the schematic". The trim code is found by each bench at 27 C and 1.8 V and then
+held; it came out as 14 at tt, 0 at ss_cold and 31 at ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.31 | 0.80 | 0.51 |
-| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.96 / 10.03 / 10.08 | 9.70 / 9.78 / 9.85 | 9.98 / 10.06 / 10.11 |
-| Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 1.96 / -2.58 | 1.08 / -2.04 | 2.38 / -2.68 |
-| Passband gain at 1 MHz (dB) | within 0.5 | -0.12 | -0.15 | -0.15 |
-| Trim span (%) | at least 25 | 25.33 | 25.34 | 25.34 |
-| Largest trim step (%) | at most 2.2 | 2.193 | 2.193 | 2.191 |
-| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -48.6 | -44.4 | -51.6 |
-| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 13.0 | 13.4 | 12.6 |
-| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 179 | 165 | 180 |
-| Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.890 | 0.876 | 0.898 |
-| Supply power (mW) | at most 6 | 4.21 | | |
-| Common-mode loop phase margin, worst node (degrees) | at least 45 | 76.2 | 77.9 | 75.2 |
-| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.26 / 0.04 | 0.38 / 0.07 | 0.20 / 0.03 |
-| Passband peaking (dB) | stretch 0.3 | 0.002 | 0.004 | 0.0001 |
-| Phase of one cell's G at 10 MHz, lag positive (degrees) | within 0.2 (project row) | 0.04 | -0.05 | 0.12 |
-| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 96.7 | 67.2 | 135.5 |
+| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.48 | 0.15 | 0.11 |
+| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.93 / 9.95 / 9.97 | 10.05 / 10.07 / 10.09 | 10.34 / 10.36 / 10.38 |
+| Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 1.97 / -2.35 | 1.65 / -2.15 | 2.26 / -2.29 |
+| Passband gain at 1 MHz (dB) | within 0.5 | -0.08 | -0.09 | -0.10 |
+| Trim span (%) | at least 25 | 25.15 | 25.18 | 25.15 |
+| Largest trim step (%) | at most 2.2 | 2.172 | 2.174 | 2.169 |
+| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.1 | -45.3 | -54.0 |
+| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 15.0 | 15.5 | 14.5 |
+| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 200 | 187 | 205 |
+| Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.900 | 0.898 | 0.901 |
+| Node 1 common mode with the same tone (V) | printed only | 0.900 | 0.897 | 0.901 |
+| Supply power (mW) | at most 6 | 4.80 | | |
+| Common-mode loop phase margin, worst case (degrees) | at least 45 | 56.7 | 60.8 | 54.3 |
+| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.24 / 0.04 | 0.33 / 0.05 | 0.19 / 0.03 |
+| Passband peaking (dB) | stretch 0.3 | 0.005 | 0.010 | 0.002 |
+| Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
+| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 115.1 | 72.9 | 169.3 |
+| Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 83.2 | 55.0 | 70.5 |
+
+The worst common-mode case at every corner is node 2 at code 0 with the ADC's capacitors removed,
+which a floating or switched-off sampling capacitor gives the loop. The headroom figure is set by
+pb_bias's gm devices at ss_cold. Four devices of pb_bias are meant to run in triode (the cascode
+bias's triode devices and the start-up sense switch), and the headroom bench lists them apart.
+
+The drawn cell has its own sign-off, `signoff run signoff/gm.toml` (run folder gmfull3,
+2026-12-20), which ends SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full
+rules, an LVS match against pb_gm with pb_cmfb under it, and the planted layout fault caught.
+
+| Figure of the drawn pb_gm (extracted) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Phase of G at 10 MHz, reference from vdd through a kit poly resistor (degrees) | within 0.2 | 0.02 | -0.16 | 0.15 |
+| Area (um2) | | 9324 | | |
+| Extracted wiring capacitance, sum over nets (fF) | | 848 | | |
 
 The model row (the Verilog-A filter against the transistors) has no figure yet, because the
 model is not built. HD3 misses its stretch goal at ss_cold. What is still open is listed in
-signoff/pending, which CI prints.
+signoff/pending, which CI prints. Each block's shortest bench was also run at the crossings of the
+specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the
+transistors); doc/crossings.md holds those figures.
+
+![pb_gm layout](doc/pb_gm_layout.png)
 
 ## Setup and use
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest,
-and `signoff`, the project's sign-off tool, which runs the benches at every corner and judges the
-rows of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed stands in signoff/pending.
+The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen and KLayout with its
+Python module (the flow's `$PYTHON_EXE` has it), Python 3 with numpy and pytest, and `signoff`, the
+project's sign-off tool, which runs the benches at every corner, checks the
+layout (DRC, LVS, extraction) and judges the rows of the specification. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+signoff/pending.
 
 ```
-make        # the main benches (tune, function, hd3, noise, power) at tt, with their figures
-make test   # the measurement code's tests, then signoff run on every configuration in signoff/
+make layout     # draws pb_gm from layout/pb_gm.py into build/layout/pb_gm.gds
+make            # the main benches (tune, function, hd3, noise, power) at tt, on the extracted pb_gm
+make test       # the measurement code's tests, then signoff run on every configuration in signoff/
+make crossings  # each block's shortest bench at the crossings, written to doc/crossings.md
+make layout-png # doc/pb_gm_layout.png from the built GDS
+make replica    # the headroom bench's replica devices, after any change to the cells
 ```
 
-`bash .ci/run` installs the packages the project uses and calls `make test`. A whole CI run on a
-clean clone, with an empty HOME, took 151 s and 177 s of wall time in two runs on 8 cores, of
-which the sign-off run was 130 to 150 s.
+`bash .ci/run` installs the packages the project uses, builds the layout and calls `make test`.
+WALLTIME
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank, and the top level pb_lpf |
-| benches/ | Plain ngspice decks, one per bench, and trim_search.inc, the trim search that the trimmed benches include |
-| benches/post/ | The measurement code that turns each bench's data into its figures |
-| signoff/ | The sign-off configuration, the locked limits (an exact copy) and the pending list |
-| tests/ | Tests of the measurement code; tests/cases/ holds the inputs the project wrote for them |
-| doc/ | The design review table and the design failures met so far |
+| cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank, and the top level pb_lpf with pb_lpf_open |
+| layout/ | The script that draws pb_gm with Magic's device generators, and the script that renders it |
+| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), the headroom bench's generated replica devices, and the crossing runs |
+| benches/post/ | The measurement code that turns each bench's data into its figures, and the replica generator |
+| signoff/ | The sign-off configurations (lpf.toml for the filter, gm.toml for the drawn pb_gm), the locked limits (an exact copy) and the pending list |
+| tests/ | Tests of the measurement code; tests/cases/ holds the inputs the project wrote for them, tests/faults/ the planted faults |
+| doc/ | The design review table, the design failures met so far, the crossing runs and the layout picture |
 
 The benches are the ones the limits file names (tune, trim, function, hd3, noise, offset, power,
-cmloop, startup) and gmcell, which prints the phase of one cell's G at 10 MHz. The cmloop bench
-wires the leaf cells itself, so it can break both cells' common-mode sense of a node with one
-injection.
+cmloop, startup), gmcell and gmphase, which print the phase of one cell's G at 10 MHz (biased by
+pb_bias, and by a poly resistor from vdd), and headroom. pb_lpf is one instance of pb_lpf_open,
+which brings out each node's common-mode sense and each cell's supply. The cmloop bench uses it to
+break both cells' common-mode sense of a node with one injection, and the offset bench to read
+each cell's folding-branch current from its own supply current, so no bench probes a device
+inside the extracted pb_gm. The headroom bench drives a copy of every device at the node voltages
+of the running filter, because the extracted cell's devices cannot be probed.
+
+Three planted faults are [[fault]] entries that sign-off applies to a copy: the damping cell's
+inputs crossed (must fail function_tt), the start-up device wired to the wrong node (must fail
+startup at both ramps and every corner) and one pair of input fingers drawn onto the other
+folding node (must fail LVS).
