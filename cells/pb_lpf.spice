@@ -15,9 +15,11 @@ xg3 n1p n1n outp outn s2p s2n vcm ib3 vdd3 vss pb_gm
 xg4 outn outp outp outn s2p s2n vcm ib4 vdd4 vss pb_gm
 
 * trim banks, C1 = 2 C2 with the ADC's 2 pF per side counted in node 2
-* The fixed parts were set from the filter's own fc(k): the step is 2.19% at every corner.
-xc1 n1p n1n t0 t1 t2 t3 t4 vss pb_capbank cw=11.6 cl=11.6 nfix=44 wsw=4
-xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank cw=8.2 cl=8.2 nfix=30 wsw=2
+* Unit sizes and fixed counts come from the filter's own fc(k) with pb_gm extracted: the step is
+* 2.18% at every corner, and the cutoff after trim lies between 9.90 and 10.28 MHz at the corners
+* and crossings.
+xc1 n1p n1n t0 t1 t2 t3 t4 vss pb_capbank cw=11.69 cl=11.69 nfix=44 wsw=4
+xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank cw=8.26 cl=8.26 nfix=30 wsw=2
 
 .ends pb_lpf_open
 
