@@ -33,10 +33,11 @@ BENCHES = {
     "function": [],
     "hd3": [],
     "tune": [],
+    "headroom": [],
 }
 
 # longest first, so the pool ends on short runs
-RUN_ORDER = ["hd3", "function", "tune", "startup", "cmloop", "gmcell"]
+RUN_ORDER = ["hd3", "function", "tune", "startup", "headroom", "cmloop", "gmcell"]
 
 PRINTED = re.compile(r"(\w+) (\S+(?: \S+=\S+)*): (\w+=\S+(?:, \w+=\S+)*)")
 

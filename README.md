@@ -86,6 +86,28 @@ signoff/pending, which CI prints. Each block's shortest bench was also run at th
 specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the
 transistors); doc/crossings.md holds those figures.
 
+## Drawn core
+
+layout/pb_gm.py draws one pb_gm with its pb_cmfb, flat, in one cell of 9324 um2. Every device comes
+from Magic's own generators; the script places them and draws the wires by hand. From the bottom,
+the cell holds the local bias devices and the CMFB, the row of tails, sinks and reference diode, the
+degeneration strips with the lead MIMs beside them, the two rows of the input pair with the NMOS
+cascodes at their ends, the PMOS cascodes, and the row of folding sources under the vdd rail. Every
+half mirrors the other about the vertical axis.
+
+| Devices | As drawn |
+|---|---|
+| Input pair xm1p, xm1n | Common centroid, ABBA over BAAB in two rows of two-finger units, one dummy device at each row end |
+| Tails, sinks and reference diode | One row of fingers, interdigitated, the diode on the axis, dummies at both ends. The tails balance exactly; the sinks' centroid is 1/6 of a drain pitch off the axis |
+| Folding sources | One row: the fixed sources interdigitated in the middle, the steered sources in two mirrored groups at the row ends, dummies at both ends |
+| Degeneration | Two equal 5.73 um strips with smid joined on the axis, a dummy strip outside each |
+| Lead MIMs | Mirrored about the axis, both bottom plates on smid |
+| CMFB pairs | Each pair drawn as one a1 a2 a2 a1 device; the two pairs mirror each other but are not interleaved |
+
+The PMOS and NMOS cascodes and the small bias devices have no dummies. In the extraction of run
+gmfull3, the wiring of fn carries 59.7 fF against 56.7 fF on fp, because one folding track runs
+nearer the vdd rail; outp and outn carry 21.3 and 21.2 fF, and s1p and s1n 47.5 and 47.8 fF.
+
 ![pb_gm layout](doc/pb_gm_layout.png)
 
 ## Setup and use
