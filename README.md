@@ -36,31 +36,32 @@ Q = 0.707 with w0 = 1.414 G / C2.
 
 ## Results
 
-Every filter figure below comes from one run of `signoff run signoff/lpf.toml` (run folder
-full2, 2026-12-20) with the kit's models at each corner: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C,
-resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). The four transconductors are the
-drawn pb_gm, extracted by Magic with its wiring capacitance (no wire resistance). pb_bias and
-pb_capbank are still schematics with estimated wire loads, which is why the sign-off table calls
-the rows "met on the schematic". The trim code is found by each bench at 27 C and 1.8 V and then
-held; it came out as 14 at tt, 0 at ss_cold and 31 at ff_hot.
+Every filter figure below comes from the sign-off run of `signoff run signoff/lpf.toml` inside
+one CI run of commit a9974aa on a clean clone (2026-12-20), with the kit's models at each corner:
+tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
+85 C, low). The four transconductors are the drawn pb_gm, extracted by Magic with its wiring
+capacitance (no wire resistance). pb_bias and pb_capbank are still schematics with estimated wire
+loads, which is why the sign-off table calls the rows "met on the schematic". The trim code is
+found by each bench at 27 C and 1.8 V and then held; it came out as 13 at tt, 0 at ss_cold and 31
+at ff_hot.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.48 | 0.15 | 0.11 |
-| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.93 / 9.95 / 9.97 | 10.05 / 10.07 / 10.09 | 10.34 / 10.36 / 10.38 |
-| Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 1.97 / -2.35 | 1.65 / -2.15 | 2.26 / -2.29 |
+| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.42 | 0.36 | 0.29 |
+| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.95 / 9.97 / 9.99 | 9.90 / 9.92 / 9.94 | 10.18 / 10.21 / 10.23 |
+| Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 1.96 / -2.36 | 1.71 / -2.14 | 2.22 / -2.23 |
 | Passband gain at 1 MHz (dB) | within 0.5 | -0.08 | -0.09 | -0.10 |
-| Trim span (%) | at least 25 | 25.15 | 25.18 | 25.15 |
-| Largest trim step (%) | at most 2.2 | 2.172 | 2.174 | 2.169 |
-| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.1 | -45.3 | -54.0 |
+| Trim span (%) | at least 25 | 25.17 | 25.19 | 25.17 |
+| Largest trim step (%) | at most 2.2 | 2.174 | 2.177 | 2.172 |
+| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.1 | -45.2 | -53.9 |
 | Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 15.0 | 15.5 | 14.5 |
-| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 200 | 187 | 205 |
+| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 200 | 186 | 204 |
 | Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.900 | 0.898 | 0.901 |
 | Node 1 common mode with the same tone (V) | printed only | 0.900 | 0.897 | 0.901 |
 | Supply power (mW) | at most 6 | 4.80 | | |
-| Common-mode loop phase margin, worst case (degrees) | at least 45 | 56.7 | 60.8 | 54.3 |
-| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.24 / 0.04 | 0.33 / 0.05 | 0.19 / 0.03 |
-| Passband peaking (dB) | stretch 0.3 | 0.005 | 0.010 | 0.002 |
+| Common-mode loop phase margin, worst case (degrees) | at least 45 | 56.9 | 61.0 | 54.5 |
+| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.24 / 0.04 | 0.34 / 0.05 | 0.19 / 0.03 |
+| Passband peaking (dB) | stretch 0.3 | 0.004 | 0.008 | 0.001 |
 | Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
 | Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 115.1 | 72.9 | 169.3 |
 | Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 83.2 | 55.0 | 70.5 |
@@ -70,8 +71,8 @@ which a floating or switched-off sampling capacitor gives the loop. The headroom
 pb_bias's gm devices at ss_cold. Four devices of pb_bias are meant to run in triode (the cascode
 bias's triode devices and the start-up sense switch), and the headroom bench lists them apart.
 
-The drawn cell has its own sign-off, `signoff run signoff/gm.toml` (run folder gmfull3,
-2026-12-20), which ends SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full
+The drawn cell has its own sign-off, `signoff run signoff/gm.toml` in the same CI run, which ends
+SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full
 rules, an LVS match against pb_gm with pb_cmfb under it, and the planted layout fault caught.
 
 | Figure of the drawn pb_gm (extracted) | Limit | tt | ss_cold | ff_hot |
@@ -104,8 +105,8 @@ half mirrors the other about the vertical axis.
 | Lead MIMs | Mirrored about the axis, both bottom plates on smid |
 | CMFB pairs | Each pair drawn as one a1 a2 a2 a1 device; the two pairs mirror each other but are not interleaved |
 
-The PMOS and NMOS cascodes and the small bias devices have no dummies. In the extraction of run
-gmfull3, the wiring of fn carries 59.7 fF against 56.7 fF on fp, because one folding track runs
+The PMOS and NMOS cascodes and the small bias devices have no dummies. In the extraction of the
+same CI run, the wiring of fn carries 59.7 fF against 56.7 fF on fp, because one folding track runs
 nearer the vdd rail; outp and outn carry 21.3 and 21.2 fF, and s1p and s1n 47.5 and 47.8 fF.
 
 ![pb_gm layout](doc/pb_gm_layout.png)
@@ -129,7 +130,10 @@ make replica    # the headroom bench's replica devices, after any change to the 
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout and calls `make test`.
-WALLTIME
+A whole CI run of commit a9974aa on a clean clone, with an empty HOME and CI=true, took 1267 s of
+wall time on 8 cores, of which the filter's rows took 823 s and its two planted faults 389 s. That
+is more than the 15 minutes aimed for with the drawn cell, and within the 30 minutes that CI aims
+at.
 
 ## Layout of the repository
 
