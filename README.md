@@ -41,7 +41,8 @@ one CI run of commit a9974aa on a clean clone (2026-12-20), with the kit's model
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
 85 C, low). The four transconductors are the drawn pb_gm, extracted by Magic with its wiring
 capacitance (no wire resistance). pb_bias and pb_capbank are still schematics with estimated wire
-loads, which is why the sign-off table calls the rows "met on the schematic". The trim code is
+loads. The sign-off table words every row as "met on the schematic", although each run's netlist
+holds the extracted pb_gm. The trim code is
 found by each bench at 27 C and 1.8 V and then held; it came out as 13 at tt, 0 at ss_cold and 31
 at ff_hot.
 
