@@ -14,11 +14,12 @@ pleatbiquad output offset and folding-branch currents, inputs shorted at 0.9 V, 
 *   xmbc1 (vbpc)                 0.25
 *   xmbn3 (vbnq), and xmbn1      0.25 + 0.25, xmbn1 mirroring xmbn4 one to one
 *   xmta, xmtb (pb_cmfb)         2 x 0.5
-* That is 18.25 ib, but the tails sit at about 0.26 V against the diode's 0.76 V and carry 7.4 ib
+* That is 18.25 ib, but the tails sit at about 0.25 V against the diode's 0.76 V and carry 7.4 ib
 * each, so the schematic gives 16.95 at tt and ff_hot and 16.80 at ss_cold. With 16.95 each side's
-* branch, (I(vdd) - fixed_ratio ib) / 2, reads at most 1.1 uA below the cascode currents at all
-* three corners. The trade between the two CMFB loops of a node is common mode, so it moves both
-* sides of a cell alike. Measure fixed_ratio again after any change to these mirrors.
+* branch, (I(vdd) - fixed_ratio ib) / 2, read without mismatch 0.3 uA below the PMOS cascode
+* currents at tt, 3.1 uA below at ss_cold and 1.6 uA above at ff_hot (144 uA sinks). The trade
+* between the two CMFB loops of a node is common mode, so it moves both sides of a cell alike.
+* Measure fixed_ratio again after any change to these mirrors.
 .param fixed_ratio=16.95
 
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn vdd1 vdd2 vdd3 vdd4 vdd 0 pb_lpf_open
