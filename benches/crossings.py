@@ -14,6 +14,8 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import replica  # noqa: E402
 CONFIG = "benches/crossings.toml"
 LPF_CONFIG = "signoff/lpf.toml"
 OUT = "build/crossings"
@@ -75,13 +77,7 @@ def row_names(tables):
 
 def gm_netlist(path=LPF_CONFIG, root=ROOT):
     """'extracted' when the configuration gives pb_gm a layout, else 'schematic'."""
-    with open(root / path, "rb") as handle:
-        table = tomllib.load(handle)
-    layout = table.get("library", {}).get("layout", "")
-    for cell in table.get("cell", []):
-        if cell.get("name") == "pb_gm" and "layout" in cell:
-            layout = cell["layout"]
-    return "extracted" if layout else "schematic"
+    return "extracted" if "pb_gm" in replica.drawn_cells(root, path) else "schematic"
 
 
 # one run

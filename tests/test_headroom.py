@@ -271,3 +271,11 @@ def test_generator_needs_a_readable_configuration(tmp_path, text):
     done = generate(tmp_path / "case")
     assert done.returncode == 1
     assert "lpf.toml" in done.stderr
+
+
+def test_library_layout_default_counts_as_drawn(tmp_path):
+    root = drawn_case(tmp_path, '[library]\ncells = ["pb_gm", "pb_cmfb"]\nlayout = "build/layout/{cell}.gds"\n'
+                                '[[cell]]\nname = "pb_cmfb"\nlayout = ""\n')
+    assert replica.drawn_cells(root) == {"pb_gm"}
+    devices = {device["path"]: device for device in replica.devices(root)}
+    assert devices["xdut.xopen.xg2.xcm.xma1"]["nodes"][0] == "xdut.xopen.xg2.xcm_x"

@@ -88,13 +88,19 @@ def top_instance(bench):
     raise ReplicaError(f"{bench.name}: no instance {TOP}")
 
 
-def drawn_cells(root):
-    """Cells that the sign-off configuration simulates from their extracted layout."""
+def drawn_cells(root, config=CONFIG):
+    """Cells that the sign-off configuration simulates from their extracted layout: the library's
+    layout default for each listed cell, unless a [[cell]] entry gives that cell its own."""
     try:
-        config = tomllib.loads((root / CONFIG).read_text())
+        table = tomllib.loads((root / config).read_text())
     except tomllib.TOMLDecodeError as error:
-        raise ReplicaError(f"{CONFIG}: {error}") from None
-    return {cell["name"].lower() for cell in config.get("cell", []) if cell.get("layout")}
+        raise ReplicaError(f"{config}: {error}") from None
+    library = table.get("library", {})
+    layouts = {name.lower(): library.get("layout", "") for name in library.get("cells", [])}
+    for cell in table.get("cell", []):
+        if "layout" in cell:
+            layouts[cell["name"].lower()] = cell["layout"]
+    return {name for name, layout in layouts.items() if layout}
 
 
 def flatten(subcircuits, name, nodes, model, prefix, devices, drawn=frozenset(), inside=None):
