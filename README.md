@@ -91,7 +91,10 @@ transistors); doc/crossings.md holds those figures.
 ## Drawn core
 
 layout/pb_gm.py draws one pb_gm with its pb_cmfb, flat, in one cell of 9324 um2. Every device comes
-from Magic's own generators; the script places them and draws the wires by hand. From the bottom,
+from Magic's own generators; the script places them by hand and draws the wires itself. Each row
+has a channel of metal-2 tracks on each side: the nets of the signal path have fixed tracks, and
+the remaining nets are packed into the free tracks of their channel by a left-edge rule, with
+metal-3 verticals between channels. There is no maze routing. From the bottom,
 the cell holds the local bias devices and the CMFB, the row of tails, sinks and reference diode, the
 degeneration strips with the lead MIMs beside them, the two rows of the input pair with the NMOS
 cascodes at their ends, the PMOS cascodes, and the row of folding sources under the vdd rail. Every
