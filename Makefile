@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := tune function hd3 noise power
 
-.PHONY: all bench test pytest signoff layout layout-png replica crossings clean
+.PHONY: all bench test pytest signoff layout layout-png replica crossings models clean
 
 all: bench
 
@@ -40,6 +40,13 @@ replica:
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: layout
 	$(PYTHON) benches/crossings.py -j 4
+
+# behavioural models for ngspice, one OSDI library per Verilog-A module
+models: $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
+
+build/models/%.osdi: models/%.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,41 @@
+// pb_gm_va: behavioural pb_gm, linear gm with a signed zero, a far pole and tanh limiting
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module pb_gm_va(inp, inn, outp, outn, sp, sn, vcm, vdd, vss);
+    inout inp, inn, outp, outn, sp, sn, vcm, vdd, vss;
+    electrical inp, inn, outp, outn, sp, sn, vcm, vdd, vss;
+    electrical y;
+
+    (* type="instance" *) parameter real g = 350e-6 from (0:inf);
+    (* type="instance" *) parameter real tau = 0.0;
+    (* type="instance" *) parameter real fp = 1e9 from (0:inf);
+    (* type="instance" *) parameter real imax = 100e-6 from (0:inf);
+    (* type="instance" *) parameter real go = 0.0 from [0:inf);
+    (* type="instance" *) parameter real co = 0.0 from [0:inf);
+    (* type="instance" *) parameter real ci = 0.0 from [0:inf);
+    (* type="instance" *) parameter real k = 0.0 from [0:inf);
+
+    real vd, id, vcmsense;
+
+    analog begin
+        vd = V(inp) - V(inn);
+
+        // y = vd (1 + s tau) / (1 + s / (2 pi fp)), written in 1 S units on its own node
+        I(y) <+ V(y) + ddt(V(y)) / (2 * `M_PI * fp) - vd - tau * ddt(vd);
+
+        id = imax * tanh(g * V(y) / imax);
+        vcmsense = (V(sp) + V(sn)) / 2;
+
+        // output currents return through vss
+        I(vss, outp) <+ id + k * (V(vcm) - vcmsense);
+        I(vss, outn) <+ -id + k * (V(vcm) - vcmsense);
+        I(outp, outn) <+ go / 2 * V(outp, outn);
+
+        I(outp, vss) <+ co * ddt(V(outp, vss));
+        I(outn, vss) <+ co * ddt(V(outn, vss));
+        I(inp, vss) <+ ci * ddt(V(inp, vss));
+        I(inn, vss) <+ ci * ddt(V(inn, vss));
+    end
+endmodule

@@ -1,0 +1,30 @@
+* pb_lpf_model: behavioural pb_lpf on the pb_gm_va and pb_capbank_va OSDI models
+
+* A deck must load build/models/pb_gm_va.osdi and build/models/pb_capbank_va.osdi with pre_osdi
+* in its control block. The defaults only let the subcircuit run on its own: their ideal biquad has
+* its 10 MHz cutoff at code 13 with no load, and ron_n1, ron_n2 give the 57 and 59 ps unit time
+* constants of pb_capbank. Each corner's values come from its characterisation. Node 2 holds no ADC
+* load, so a testbench adds its own.
+.subckt pb_lpf_model inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
++ g=350u tau=0 fp=1e9 imax=100u go=0 co=50f ci=20f k=600u
++ c0_n1=11.7356p cu_n1=300f ron_n1=190 c0_n2=5.7878p cu_n2=150f ron_n2=393 idd=3m
+
+.model gm pb_gm_va
+.model bank pb_capbank_va
+
+* input and feedback cells into node 1
+ng1 inp inn n1p n1n n1p n1n vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+ng2 outn outp n1p n1n n1p n1n vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+
+* second integrator and damping into node 2
+ng3 n1p n1n outp outn outp outn vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+ng4 outn outp outp outn outp outn vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+
+* trim banks
+nc1 n1p n1n t0 t1 t2 t3 t4 vss bank c0={c0_n1} cu={cu_n1} ron={ron_n1}
+nc2 outp outn t0 t1 t2 t3 t4 vss bank c0={c0_n2} cu={cu_n2} ron={ron_n2}
+
+* supply current of the four cells and the bias
+iddq vdd vss {idd}
+
+.ends pb_lpf_model
