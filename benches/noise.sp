@@ -49,6 +49,12 @@ option temp=$runtemp
 noise v(outp,outn) vsigp dec 20 10k 100meg
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms
+
+* output noise density, for the datasheet
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 .endc
 
 .end

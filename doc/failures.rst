@@ -154,3 +154,18 @@ over-compensated it: the drawn cell read -0.180 degrees at ss_cold against the 0
 with 0.139 at ff_hot. The lead capacitors went to 9.75 um, which reads -0.156 and 0.154 on the
 extracted cell.
 
+
+Current-limit check that could not fail
+---------------------------------------
+The first characterisation code took the plateau of the DC sweep as its largest current and asked
+both ends of the sweep to reach it. On a monotonic curve the ends are the largest currents, so the
+check passed a sweep that stopped well short of the limit. The known-answer test of a tanh sampled
+only to 1.2 times its knee caught it. The check now asks the slope over the last 5% of each end to
+be below 5% of the slope at zero.
+
+Noise density written from a plot that does not exist
+-----------------------------------------------------
+The noise bench first wrote its density from the plot named noise1. ngspice numbers its plots by
+analysis, and the trim search's AC runs come first, so the noise plots are not the first ones and
+the run stopped with no value. The bench now steps back from the integrated-noise plot to the
+density plot that the same analysis made.
