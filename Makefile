@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := tune function hd3 noise power
 
-.PHONY: all bench test pytest signoff layout layout-png replica crossings models clean
+.PHONY: all bench test pytest signoff layout layout-png replica crossings models datasheet clean
 
 all: bench
 
@@ -47,6 +47,11 @@ models: $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 build/models/%.osdi: models/%.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# doc/datasheet.md from one sign-off run and the model filter, outside CI
+RUN ?= build/signoff/lpf
+datasheet: models
+	$(PYTHON) benches/datasheet.py --run $(RUN) --name "$(RUN_NAME)"
 
 clean:
 	rm -rf build

@@ -24,7 +24,7 @@ test or run that covers it in this project. The last column says whether that te
        each degeneration half. The array step is chosen from the transistor fc(k).
      - Rows trim_span and trim_step at every corner. Project row gm_phase (bench gmcell, phase of G
        at 10 MHz). Row model_fc.
-     - gmcell, trim: yes. model_fc: no (model bench not built)
+     - yes
    * - R2
      - The kit's RC spread between ss_cold and ff_hot (1.69 to 1.72) exceeds the array's 1.682,
        leaving about 3% of the cutoff window at each end.
@@ -99,7 +99,7 @@ Review of the first whole filter and of the drawn-core and model plan
 
 The first whole filter was then read device by device at every corner, and the plan's sections on
 the drawn core and the model were worked through by hand. A later reading of the plan and the
-specification added R20. R15 to R18 concern the model, which is the next step of the work.
+specification added R20. R15 to R18 concern the model, whose bench and tests came with it.
 
 .. list-table::
    :header-rows: 1
@@ -152,32 +152,37 @@ specification added R20. R15 to R18 concern the model, which is the next step of
      - A model compared at the trimmed code only would pass with two bits swapped, since the
        corner codes are 0 and 31.
      - serious
-     - The model bench compares all 32 codes.
-     - Row model_fc at every corner.
-     - no (model step)
+     - The model bench compares all 32 codes. model.fc_err_pct is the worst signed error over
+       the codes, with the trimmed code's error printed beside it.
+     - Row model_fc at every corner (bench model). A swapped bit weight fails the model's own
+       tests (tests/test_models.py).
+     - yes
    * - R16
      - A model bench listing only pb_gm and pb_capbank cannot build pb_lpf, and an ideal reference
        current reads G about 7% off at the extreme corners.
      - serious
      - The model bench lists pb_gm, pb_cmfb, pb_bias and pb_capbank and biases its block runs from
        pb_bias.
-     - Row model_fc at ss_cold and ff_hot.
-     - no (model step)
+     - Row model_fc at ss_cold and ff_hot. The planted fault degeneration_half reaches the model
+       only through this characterisation and fails the project row model_trim.
+     - yes
    * - R17
      - A common-mode hold built as a conductance to vcm loads the differential mode with K, which
        is larger than G, and Q collapses.
      - moderate
      - The hold is equal currents K (vcm - v_cm) into both outputs. g_o and C_o come from a purely
-       differential drive.
-     - Row model_fc.
-     - no (model step)
+       differential drive, K from a purely common-mode one.
+     - Row model_fc. The model's tests drive the outputs purely differentially and purely in
+       common mode and read g_o and K apart.
+     - yes
    * - R18
      - The cell leads at ss_cold, which an internal RC cannot give, so a fitted negative RC makes
        every model transient diverge.
      - moderate
      - A signed phase term G (v + tau dv/dt) with a fixed far pole.
-     - Row model_fc at ss_cold. The datasheet's model transients.
-     - no (model step)
+     - Row model_fc at ss_cold. A model transient with a negative tau stays bounded
+       (tests/test_models.py). The datasheet's model transients at ss_cold.
+     - yes
    * - R19
      - The poly resistors were 4 um wide, a width that Magic's generator does not draw and the kit
        does not calibrate.

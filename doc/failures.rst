@@ -169,3 +169,14 @@ The noise bench first wrote its density from the plot named noise1. ngspice numb
 analysis, and the trim search's AC runs come first, so the noise plots are not the first ones and
 the run stopped with no value. The bench now steps back from the integrated-noise plot to the
 density plot that the same analysis made.
+
+Model transients that did not finish
+------------------------------------
+The first model cell formed its phase term by differentiating its input, and the first tone run
+of the model filter at ss_cold, code 0, did not finish under ngspice's trapezoidal rule. The model
+has states far faster than a 0.25 ns step (the cell's 1 GHz pole and the bank's 57 ps switch time
+constant), and the trapezoidal rule leaves such states ringing. The cell now forms the same
+transfer from a lowpass of its input with no differentiation, which let that run finish, but the
+next tone at ss_cold still stalled on the bank's inner nodes, which carry no current at code 0.
+The datasheet's model transients run with Gear integration, which gives the same HD3 at tt within
+0.001 dB, and the model's usage notes ask for it.

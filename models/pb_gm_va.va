@@ -6,7 +6,7 @@
 module pb_gm_va(inp, inn, outp, outn, sp, sn, vcm, vdd, vss);
     inout inp, inn, outp, outn, sp, sn, vcm, vdd, vss;
     electrical inp, inn, outp, outn, sp, sn, vcm, vdd, vss;
-    electrical y;
+    electrical z;
 
     (* type="instance" *) parameter real g = 350e-6 from (0:inf);
     (* type="instance" *) parameter real tau = 0.0;
@@ -17,15 +17,18 @@ module pb_gm_va(inp, inn, outp, outn, sp, sn, vcm, vdd, vss);
     (* type="instance" *) parameter real ci = 0.0 from [0:inf);
     (* type="instance" *) parameter real k = 0.0 from [0:inf);
 
-    real vd, id, vcmsense;
+    real vd, y, id, vcmsense;
 
     analog begin
         vd = V(inp) - V(inn);
 
-        // y = vd (1 + s tau) / (1 + s / (2 pi fp)), written in 1 S units on its own node
-        I(y) <+ V(y) + ddt(V(y)) / (2 * `M_PI * fp) - vd - tau * ddt(vd);
+        // y = vd (1 + s tau) / (1 + s / (2 pi fp)), split as a vd + (1 - a) z with a = 2 pi fp tau
+        // and z the far pole's lowpass of vd. No input is differentiated, because ddt(vd) rings
+        // under the trapezoidal rule and stalled a transient.
+        I(z) <+ V(z) + ddt(V(z)) / (2 * `M_PI * fp) - vd;
+        y = 2 * `M_PI * fp * tau * vd + (1 - 2 * `M_PI * fp * tau) * V(z);
 
-        id = imax * tanh(g * V(y) / imax);
+        id = imax * tanh(g * y / imax);
         vcmsense = (V(sp) + V(sn)) / 2;
 
         // output currents return through vss

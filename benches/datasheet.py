@@ -1,0 +1,1011 @@
+#!/usr/bin/env python3
+"""Writes doc/datasheet.md and its plots from one sign-off run of signoff/lpf.toml and from the model filter."""
+
+import argparse
+import importlib.util
+import json
+import math
+import os
+import pathlib
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import pbmeas as meas  # noqa: E402
+
+
+def _load(name, path):
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+crossings = _load("crossings", ROOT / "benches" / "crossings.py")
+model_bench = _load("model_run", ROOT / "benches" / "model" / "run.py")
+
+CONFIG = "signoff/lpf.toml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SUPPLIES = (1.71, 1.8, 1.89)
+TEMPERATURES = (-40, 27, 85)
+CODES = range(32)
+DOC = ROOT / "doc" / "datasheet.md"
+WORK = ROOT / "build" / "datasheet"
+OSDI = ROOT / "build" / "models"
+MODEL_BENCH_DECK = ROOT / "benches" / "model" / "lpf_va.sp"
+LAYOUT_PICTURE = ROOT / "doc" / "pb_gm_layout.png"
+MODEL_CORNERS = ROOT / "models" / "corners"
+
+# model values as the datasheet prints them: name, label, scale
+MODEL_VALUES = (
+    ("g", "G (uS)", 1e6), ("tau", "tau (ps)", 1e12), ("imax", "I_max (uA)", 1e6),
+    ("go", "g_o per side (uS)", 1e6), ("co", "C_o per side (fF)", 1e15), ("ci", "C_i per side (fF)", 1e15),
+    ("k", "K (uS)", 1e6), ("c0_n1", "C_0 node 1 (pF)", 1e12), ("cu_n1", "C_u node 1 (fF)", 1e15),
+    ("ron_n1", "R_on node 1 (Ohm)", 1.0), ("c0_n2", "C_0 node 2 (pF)", 1e12),
+    ("cu_n2", "C_u node 2 (fF)", 1e15), ("ron_n2", "R_on node 2 (Ohm)", 1.0),
+    ("idd", "Supply current (mA)", 1e3),
+)
+PLOT_LIMIT_BYTES = 150_000
+
+# model tone records as in the hd3 bench: 2 us to settle, a 2 us window, 0.25 ns steps, reltol 1e-4
+TONE_HZ = 2e6
+TONE_VPP = 0.3
+SETTLE = 2e-6
+WINDOW = 2e-6
+STEP = 0.25e-9
+AMPLITUDES_VPP = tuple(round(0.1 + 0.05 * index, 3) for index in range(11))
+FREQUENCIES_HZ = (1e6, 2e6, 3e6, 4e6, 5e6)
+AMPLITUDE_TOLERANCE = 0.1
+
+# cross-checks between the script's own readings and what the benches printed
+MODEL_FC_TOLERANCE = 5e-4
+TUNE_FC_TOLERANCE = 1e-4
+NOISE_TOLERANCE = 0.01
+OFFSET_TOLERANCE_MV = 1e-3
+
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+PASSIVES = {"high": "high", "low": "low", None: "nominal"}
+
+# the source line of lpf_va.sp, and the same source with the tone of the hd3 bench
+SOURCE_LINES = {
+    "vsigp sigp 0 dc 0.9 ac 0.5": "vsigp sigp 0 dc 0.9 ac 0.5 sin(0.9 {amp} {freq})",
+    "vsign sign 0 dc 0.9 ac 0.5 180": "vsign sign 0 dc 0.9 ac 0.5 180 sin(0.9 {-amp} {freq})",
+}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def number_text(value):
+    return f"{value:g}"
+
+
+def where_text(corner, at=()):
+    """A run's name in spec/values.csv, such as 'tt temp=27 vdd=1.71'."""
+    return " ".join([corner] + [f"{key}={number_text(value)}" for key, value in at])
+
+
+def where_folder(corner, at=()):
+    """A run's folder under spec/BENCH, such as 'tt_temp_27_vdd_1.71'."""
+    return "_".join([corner] + [f"{key}_{number_text(value)}" for key, value in at])
+
+
+def sample_folder(corner, sample):
+    return f"{corner}_sample_{sample}"
+
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: value {text}")
+    return value
+
+
+# configuration
+
+def read_config(path=CONFIG, root=ROOT):
+    """Corners by name and rows by name, from the configuration and its includes."""
+    try:
+        tables = crossings.load_config(path, root)
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    corners, rows = {}, {}
+    for table in tables:
+        for corner in table.get("corner", []):
+            corners[corner["name"]] = corner
+        for row in table.get("spec", []):
+            rows[row["name"]] = row
+    missing = [name for name in CORNERS if name not in corners]
+    if missing:
+        raise DatasheetError(f"{path} has no corner {', '.join(missing)}")
+    return corners, rows
+
+
+# run folders
+
+class Runs:
+    """One whole sign-off run, or several single-bench runs merged, each with its own spec folder."""
+
+    def __init__(self, folders):
+        self.folders = [pathlib.Path(folder) for folder in folders]
+        if not self.folders:
+            raise DatasheetError("no run folder given")
+        for folder in self.folders:
+            if not (folder / "spec").is_dir():
+                raise DatasheetError(f"{folder} has no spec folder, so it is not a signoff run or sim folder")
+        self.read = {}
+        self.values = {}
+        for folder in self.folders:
+            path = folder / "spec" / "values.csv"
+            if not path.is_file():
+                raise DatasheetError(f"{path} is missing")
+            try:
+                rows = crossings.read_values(path)
+            except crossings.ReadError as error:
+                raise DatasheetError(str(error)) from None
+            for row, entries in rows.items():
+                for where, value, unit in entries:
+                    owner, values = self.values.setdefault((row, where), (folder, []))
+                    if owner != folder:
+                        raise DatasheetError(f"row {row} at {where} is in both {owner} and {folder}")
+                    values.append((value, unit))
+
+    def names(self):
+        return ", ".join(str(folder) for folder in self.folders)
+
+    def all_values(self, row, where, unit):
+        if (row, where) not in self.values:
+            raise DatasheetError(f"spec/values.csv has no row {row} at {where} (in {self.names()})")
+        folder, values = self.values[(row, where)]
+        for _, found in values:
+            if found != unit:
+                raise DatasheetError(f"row {row} at {where} is in {found}, {unit} expected")
+        return [value for value, _ in values]
+
+    def value(self, row, where, unit):
+        values = self.all_values(row, where, unit)
+        if len(values) != 1:
+            raise DatasheetError(f"row {row} at {where} has {len(values)} values, one expected")
+        return values[0]
+
+    def folder(self, bench, where):
+        found = [folder / "spec" / bench / where for folder in self.folders
+                 if (folder / "spec" / bench / where).is_dir()]
+        if not found:
+            raise DatasheetError(f"no run folder spec/{bench}/{where} in {self.names()}")
+        if len(found) > 1:
+            raise DatasheetError(f"spec/{bench}/{where} is in more than one run: {', '.join(map(str, found))}")
+        self.read[(bench, where)] = found[0]
+        return found[0]
+
+    def file(self, bench, where, name):
+        path = self.folder(bench, where) / name
+        if not path.is_file():
+            raise DatasheetError(f"{path} is missing")
+        return path
+
+    def figure(self, bench, where, name, log="post.log"):
+        return printed_figure(self.file(bench, where, log), name)
+
+    def kinds(self):
+        """Each folder's report.json (a whole run) or None (signoff sim)."""
+        reports = []
+        for folder in self.folders:
+            path = folder / "report.json"
+            if not path.is_file():
+                reports.append(None)
+                continue
+            try:
+                report = json.loads(path.read_text())
+            except (OSError, json.JSONDecodeError) as error:
+                raise DatasheetError(f"{path}: {error}") from None
+            if report.get("name") != "lpf" or "verdict" not in report:
+                raise DatasheetError(f"{path} is not the report of a run of {CONFIG}")
+            reports.append(report)
+        return reports
+
+    def cells(self):
+        """Each cell's netlist ('extracted' or 'schematic') over the filter's bench folders read so far."""
+        found = {}
+        for (bench, where), folder in self.read.items():
+            sources = cell_sources(folder / "cells.spice")
+            if "pb_gm" not in sources:
+                raise DatasheetError(f"{folder / 'cells.spice'} holds no pb_gm")
+            for cell, source in sources.items():
+                # the model bench also characterises a schematic pb_cmfb of its own, so only its pb_gm counts
+                if bench == "model" and cell != "pb_gm":
+                    continue
+                found.setdefault(cell, {}).setdefault(source, []).append(f"{bench}/{where}")
+        for cell, sources in found.items():
+            if len(sources) > 1:
+                detail = "; ".join(f"{source} in {', '.join(places[:3])}" for source, places in sources.items())
+                raise DatasheetError(f"the runs mix netlists of {cell}: {detail}")
+        return {cell: next(iter(sources)) for cell, sources in found.items()}
+
+
+def cell_sources(path):
+    """'extracted' or 'schematic' for every subcircuit of a run's cells.spice, from the line above it."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing")
+    sources = {}
+    previous = ""
+    for line in path.read_text(errors="replace").splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt":
+            sources[fields[1]] = "extracted" if "extracted" in previous else "schematic"
+        if line.strip():
+            previous = line
+    return sources
+
+
+def printed_figure(path, name):
+    """The value printed as 'name = number' in a log; printed twice, both must agree."""
+    pattern = re.compile(rf"{re.escape(name)}\s*=\s*(\S+)")
+    found = set()
+    for line in path.read_text(errors="replace").splitlines():
+        match = pattern.match(line.strip())
+        if match:
+            found.add(parse_number(match.group(1), f"{path} {name}"))
+    if not found:
+        raise DatasheetError(f"{path} prints no {name}")
+    if len(found) > 1:
+        raise DatasheetError(f"{path} prints {name} as {', '.join(map(number_text, sorted(found)))}")
+    return found.pop()
+
+
+# model bench's records
+
+def read_model_table(path):
+    """Transistor and model cutoffs in Hz and the model's error in %, by code."""
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    header = ["code", "fc_transistors_hz", "fc_model_hz", "error_pct"]
+    if not lines or lines[0].split(",") != header:
+        raise DatasheetError(f"{path}: header is not {','.join(header)}")
+    table = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path} line {number}: {len(fields)} fields, {len(header)} expected")
+        code = parse_number(fields[0], f"{path} line {number}")
+        if code != int(code) or int(code) not in CODES or int(code) in table:
+            raise DatasheetError(f"{path} line {number}: code {fields[0]}")
+        table[int(code)] = [parse_number(field, f"{path} line {number}") for field in fields[1:]]
+    missing = [str(code) for code in CODES if code not in table]
+    if missing:
+        raise DatasheetError(f"{path} has no code {', '.join(missing)}")
+    return {
+        "transistors": np.array([table[code][0] for code in CODES]),
+        "model": np.array([table[code][1] for code in CODES]),
+        "error_pct": np.array([table[code][2] for code in CODES]),
+    }
+
+
+def read_model_values(path):
+    """The .param lines that the model bench wrote for pb_lpf_model."""
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        match = re.fullmatch(r"\.param\s+(\w+)=(\S+)", line.strip(), re.IGNORECASE)
+        if not match:
+            raise DatasheetError(f"{path} line {number}: '{line.strip()}' is not a .param line")
+        if match.group(1) in values:
+            raise DatasheetError(f"{path} line {number}: {match.group(1)} given twice")
+        values[match.group(1)] = parse_number(match.group(2), f"{path} line {number}")
+    missing = [name for name, _, _ in MODEL_VALUES if name not in values]
+    if missing:
+        raise DatasheetError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def write_model_corner(corner, run_name, folder=MODEL_CORNERS):
+    """One corner's values for users of pb_lpf_model, copied from the model bench's run."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{corner['name']}.spice"
+    lines = [f"* pb_lpf_model values at {corner['name']}, generated by benches/datasheet.py from the model",
+             f"* bench of run \"{run_name}\". Do not edit; run make datasheet again."]
+    lines += [f".param {name}={value:.8g}" for name, value in corner["model_values"].items()]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_code(path):
+    try:
+        params = meas.read_params(path)
+        code = meas.param_values(params, "code", 1)[0]
+    except meas.MeasureError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if code != int(code) or int(code) not in CODES:
+        raise DatasheetError(f"{path}: code {number_text(code)} is not a 5-bit code")
+    return int(code)
+
+
+def header_conditions(path):
+    """Temperature and supply that a run's PDK header sets."""
+    text = path.read_text()
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
+    if not temp or not vdd:
+        raise DatasheetError(f"{path} sets no .temp or no vdd")
+    return parse_number(temp.group(1), f"{path} .temp"), parse_number(vdd.group(1), f"{path} vdd")
+
+
+def largest_step_pct(cutoffs):
+    """Largest fc(k) / fc(k+1) - 1 over neighbouring codes, in %."""
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    steps = 100 * (cutoffs[:-1] / cutoffs[1:] - 1)
+    return float(steps.max())
+
+
+def worst_error(errors):
+    """The error of largest magnitude, with its sign, and its index."""
+    errors = np.asarray(errors, dtype=float)
+    index = int(np.argmax(np.abs(errors)))
+    return float(errors[index]), index
+
+
+# measurements on the records
+
+def hd3(time, vout, freq, window=WINDOW):
+    """HD3 in dBc and the output's peak-to-peak amplitude, over whole periods of freq."""
+    periods = math.floor(window * freq * (1 + 1e-9))
+    if periods < 1:
+        raise meas.MeasureError(f"a {window:.4g} s window holds no period of {freq:.4g} Hz")
+    span = periods / freq
+    first = abs(meas.tone(time, vout, freq, span))
+    if first < 1e-6:
+        raise meas.MeasureError(f"no {freq / 1e6:g} MHz tone in the record")
+    third = abs(meas.tone(time, vout, 3 * freq, span))
+    return float(meas.db(third / first)), 2 * first
+
+
+def integrated_rms(freq, density):
+    """RMS of a noise density in V/sqrt(Hz), taken as a power law between neighbouring points."""
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if len(freq) < 2 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise meas.MeasureError("noise frequencies are not positive and increasing")
+    if np.any(power <= 0):
+        raise meas.MeasureError("noise density is not positive")
+    ratio = freq[1:] / freq[:-1]
+    slope = np.log(power[1:] / power[:-1]) / np.log(ratio)
+    exponent = slope + 1
+    flat = np.abs(exponent) < 1e-9
+    safe = np.where(flat, 1.0, exponent)
+    parts = np.where(flat, power[:-1] * freq[:-1] * np.log(ratio),
+                     power[:-1] * freq[:-1] * (ratio**safe - 1) / safe)
+    return float(math.sqrt(parts.sum()))
+
+
+def offset_statistics(samples):
+    """Mean, sample sigma and the two 3-sigma bounds about the mean, in the samples' unit."""
+    samples = np.asarray(samples, dtype=float)
+    if len(samples) < 2:
+        raise meas.MeasureError(f"{len(samples)} offset samples, at least 2 needed")
+    mean = float(samples.mean())
+    sigma = float(samples.std(ddof=1))
+    low, high = mean - 3 * sigma, mean + 3 * sigma
+    worst = high if abs(high) >= abs(low) else low
+    return {"mean": mean, "sigma": sigma, "low": low, "high": high, "worst": worst}
+
+
+# model filter records by ngspice
+
+def tone_points():
+    """(frequency, output Vpp) of every tone record: the amplitude sweep at 2 MHz, then the frequencies."""
+    points = [(TONE_HZ, amplitude) for amplitude in AMPLITUDES_VPP]
+    points += [(freq, TONE_VPP) for freq in FREQUENCIES_HZ if freq != TONE_HZ]
+    return points
+
+
+def model_deck(corner, model_folder, code, points, osdi=OSDI):
+    """Deck of the model filter with lpf_va.sp's source, load and trim pins: response, then tones."""
+    bench = MODEL_BENCH_DECK.read_text()
+    if ".control" not in bench:
+        raise DatasheetError(f"{MODEL_BENCH_DECK} has no control block")
+    lines = bench.split(".control")[0].splitlines()
+    for old, new in SOURCE_LINES.items():
+        hits = [index for index, line in enumerate(lines) if line.strip() == old]
+        if len(hits) != 1:
+            raise DatasheetError(f"{MODEL_BENCH_DECK} does not hold the line '{old}' exactly once")
+        lines[hits[0]] = new
+    circuit = "\n".join(lines).replace("$RUN", str(model_folder)).replace("$ROOT", str(ROOT))
+
+    control = [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"pre_osdi {osdi / 'pb_gm_va.osdi'} {osdi / 'pb_capbank_va.osdi'}",
+        f"alterparam code={code}",
+        "reset",
+        "save outp outn sigp sign",
+        "ac dec 100 10k 100meg",
+        "let h = (v(outp)-v(outn))/(v(sigp)-v(sign))",
+        "wrdata response.dat h",
+        "destroy all",
+    ]
+    # Gear integration, because the bank's switch time constant (about 57 ps) is far below the step
+    # and the trapezoidal rule leaves such a state ringing. At ss_cold, code 0, where the array's
+    # inner nodes carry no current, the transient stalled. Gear gives the same HD3 at tt within
+    # 0.001 dB.
+    for index, (freq, vpp) in enumerate(points):
+        control += [
+            "",
+            f"* tone {index}: {freq / 1e6:g} MHz, {vpp * 1e3:g} mVpp at the output",
+            f"alterparam freq={freq:g}",
+            "alterparam amp=0",
+            "reset",
+            "save outp outn sigp sign",
+            f"ac lin 1 {freq:g} {freq:g}",
+            f"let value = {vpp / 4:g} / mag((v(outp)-v(outn))/(v(sigp)-v(sign)))",
+            "set amp = $&value",
+            "alterparam amp=$amp",
+            "reset",
+            "option reltol=1e-4 method=gear",
+            "save outp outn",
+            f"tran {STEP:g} {SETTLE + WINDOW:g} 0 {STEP:g}",
+            "let vout = v(outp) - v(outn)",
+            f"wrdata tone_{index:02d}.dat vout",
+            "destroy all",
+        ]
+    control += [".endc", "", ".end", ""]
+
+    title = [f"pleatbiquad datasheet: model filter at {corner}, code {code}",
+             f".include {model_folder / 'header.spice'}",
+             ".param amp=0 freq=2meg"]
+    return "\n".join(title) + "\n" + circuit + "\n" + "\n".join(control)
+
+
+def run_model(corner, model_folder, code, points, work, osdi=OSDI):
+    """Runs the model deck in work; returns the response (freq, h) and each tone's (hd3_dbc, vpp)."""
+    for module in ("pb_gm_va", "pb_capbank_va"):
+        library = osdi / f"{module}.osdi"
+        source = ROOT / "models" / f"{module}.va"
+        if not library.is_file():
+            raise DatasheetError(f"{library} is missing (make models)")
+        if source.stat().st_mtime > library.stat().st_mtime:
+            raise DatasheetError(f"{library} is older than {source} (make models)")
+    for name in ("header.spice", "model_params.spice"):
+        if not (model_folder / name).is_file():
+            raise DatasheetError(f"{model_folder / name} is missing")
+
+    work.mkdir(parents=True, exist_ok=True)
+    for old in work.glob("*.dat"):
+        old.unlink()
+    (work / ".spiceinit").write_text(model_bench.SPICEINIT)
+    deck = work / "model.sp"
+    deck.write_text(model_deck(corner, model_folder, code, points, osdi))
+    model_bench.ngspice(work, deck)
+
+    freq, data = meas.read_wrdata(work / "response.dat", ["h"])
+    tones = []
+    for index, (tone_freq, vpp) in enumerate(points):
+        time, record = meas.read_wrdata(work / f"tone_{index:02d}.dat", ["vout"])
+        level, measured = hd3(time, record["vout"], tone_freq)
+        if abs(measured / vpp - 1) > AMPLITUDE_TOLERANCE:
+            raise DatasheetError(f"model at {corner}: {measured * 1e3:.4g} mVpp at the output where "
+                                 f"{vpp * 1e3:.4g} mVpp was set ({tone_freq / 1e6:g} MHz)")
+        tones.append((level, measured))
+    return freq, data["h"], tones
+
+
+# one corner
+
+def read_benches(runs, corner, conditions, rows):
+    """Every figure of one corner that its bench runs hold."""
+    figures = {"name": corner, "model_folder": runs.folder("model", corner)}
+    figures["model_values"] = read_model_values(runs.file("model", corner, "model_params.spice"))
+
+    # trim codes of the benches that search
+    figures["code"] = read_code(runs.file("model", corner, "lpf_code.txt"))
+    codes = {"model": figures["code"],
+             "tune": read_code(runs.file("tune", corner, "tune.par")),
+             "hd3": int(runs.figure("hd3", corner, "code", "run.log")),
+             "noise": int(runs.figure("noise", corner, "code", "run.log"))}
+    if len(set(codes.values())) != 1:
+        found = ", ".join(f"{bench} {code}" for bench, code in codes.items())
+        raise DatasheetError(f"the trim searches at {corner} disagree ({found}), so the runs come from "
+                             f"different netlists")
+
+    temp, vdd = header_conditions(runs.file("model", corner, "header.spice"))
+    if not (math.isclose(temp, conditions["temp"]) and math.isclose(vdd, conditions["vdd"])):
+        raise DatasheetError(f"the model run at {corner} has {number_text(temp)} C and {number_text(vdd)} V, "
+                             f"the corner {number_text(conditions['temp'])} C and "
+                             f"{number_text(conditions['vdd'])} V")
+
+    # cutoff against code
+    figures["table"] = read_model_table(runs.file("model", corner, "model_table.csv"))
+    figures["model_error"] = worst_error(figures["table"]["error_pct"])
+    figures["step_pct"] = largest_step_pct(figures["table"]["transistors"])
+
+    # cutoff after trim and against temperature, code held
+    figures["cutoff"] = [runs.value("cutoff", where_text(corner, (("temp", 27), ("vdd", supply))), "MHz")
+                         for supply in SUPPLIES]
+    figures["temperature"] = []
+    for temp in TEMPERATURES:
+        at = (("temp", temp),) if temp != 27 else (("temp", 27), ("vdd", conditions["vdd"]))
+        figures["temperature"].append(runs.figure("tune", where_folder(corner, at), "fc_mhz"))
+    figures["drift"] = [runs.value("drift", where_text(corner, (("temp", temp),)), "%") for temp in (-40, 85)]
+
+    # transistor response at the corner's own temperature and supply
+    freq, data = meas.read_wrdata(runs.file("tune", corner, "tune_run.dat"), ["h"])
+    figures["response"] = (freq, data["h"])
+    fc = meas.cutoff(freq, data["h"]) / 1e6
+    printed = runs.figure("tune", corner, "fc_mhz")
+    if abs(fc / printed - 1) > TUNE_FC_TOLERANCE:
+        raise DatasheetError(f"tune at {corner}: tune_run.dat has its cutoff at {fc:.6g} MHz, the bench "
+                             f"printed {printed:.6g}")
+    figures["fc_transistors"] = fc
+    figures["gain"] = runs.value("gain", corner, "dB")
+    figures["peaking"] = runs.figure("tune", corner, "peaking_db")
+
+    # noise
+    figures["noise"] = runs.value("noise", corner, "uV")
+    freq, data = meas.read_wrdata(runs.file("noise", corner, "noise_density.dat"), ["onoise_spectrum"])
+    density = np.abs(data["onoise_spectrum"])
+    rms = 1e6 * integrated_rms(freq, density)
+    if abs(rms / figures["noise"] - 1) > NOISE_TOLERANCE:
+        raise DatasheetError(f"noise at {corner}: the density integrates to {rms:.4g} uV, the bench printed "
+                             f"{figures['noise']:.4g}")
+    figures["noise_density"] = (freq, density)
+
+    # distortion and common mode with the tone
+    figures["hd3"] = runs.value("hd3", corner, "dBc")
+    figures["output_cm"] = runs.value("output_cm", corner, "V")
+    figures["node1_cm"] = runs.figure("hd3", corner, "n1_cm_v")
+
+    # offset over the mismatch samples
+    count = int(rows["offset"].get("samples", 0))
+    if count < 2:
+        raise DatasheetError("the offset row has no mismatch samples")
+    samples = [runs.figure("offset", sample_folder(corner, sample), "vos_mv") for sample in range(1, count + 1)]
+    statistics = offset_statistics(samples)
+    judged = sorted(runs.all_values("offset", f"{corner}, 3sigma of {count} samples", "mV"))
+    if len(judged) != 2 or any(abs(a - b) > OFFSET_TOLERANCE_MV
+                               for a, b in zip(judged, (statistics["low"], statistics["high"]))):
+        raise DatasheetError(f"offset at {corner}: the samples give {statistics['low']:.4g} to "
+                             f"{statistics['high']:.4g} mV, spec/values.csv {', '.join(map(number_text, judged))}")
+    statistics["count"] = count
+    figures["offset"] = statistics
+
+    # power, where the specification gives it
+    power_corners = rows["power"].get("corners", list(CORNERS))
+    figures["power"] = runs.value("power", corner, "mW") if corner in power_corners else None
+    return figures
+
+
+def add_model_records(figures, work, osdi=OSDI):
+    """The model's response and tone records at the corner's trimmed code, checked against the model bench."""
+    corner = figures["name"]
+    points = tone_points()
+    freq, response, tones = run_model(corner, figures["model_folder"], figures["code"], points, work, osdi)
+    model_fc = meas.cutoff(freq, response)
+    bench_fc = figures["table"]["model"][figures["code"]]
+    if abs(model_fc / bench_fc - 1) > MODEL_FC_TOLERANCE:
+        raise DatasheetError(f"model at {corner}: this run has its cutoff at {model_fc / 1e6:.6g} MHz, "
+                             f"the model bench's at {bench_fc / 1e6:.6g} MHz")
+    figures["model_response"] = (freq, response)
+    figures["model_fc"] = model_fc / 1e6
+    figures["model_gain"] = meas.at_frequency(freq, meas.db(response), 1e6)
+    figures["model_amplitude"] = tones[:len(AMPLITUDES_VPP)]
+    figures["model_frequency"] = [tones[points.index((freq_hz, TONE_VPP))] for freq_hz in FREQUENCIES_HZ]
+    figures["model_hd3"] = tones[points.index((TONE_HZ, TONE_VPP))][0]
+    figures["amplitude_error"] = max(abs(measured / vpp - 1) for (_, vpp), (_, measured) in zip(points, tones))
+    return figures
+
+
+# plots
+
+def new_plot(title, run_name):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    axes.set_title(f"{title}\nrun \"{run_name}\"", fontsize=9)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.tick_params(labelsize=8)
+    return figure, axes
+
+
+def save_plot(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    size = path.stat().st_size
+    if size > PLOT_LIMIT_BYTES:
+        raise DatasheetError(f"{path} is {size} bytes, more than {PLOT_LIMIT_BYTES}")
+    return path
+
+
+def response_difference_db(model_freq, model_response, freq, response):
+    """Model gain less the transistor gain in dB, at the transistor sweep's frequencies."""
+    inside = (freq >= model_freq[0]) & (freq <= model_freq[-1])
+    if not inside.any():
+        raise meas.MeasureError("the model and transistor sweeps do not overlap")
+    model_db = np.interp(np.log10(freq[inside]), np.log10(model_freq), meas.db(model_response))
+    return freq[inside], model_db - meas.db(response[inside])
+
+
+def plot_response(corners, source, run_name, path):
+    figure, (axes, lower) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 1]})
+    axes.set_title(f"Response at the trimmed code, model (lines) and {source} (dashed)\nrun \"{run_name}\"",
+                   fontsize=9)
+    for corner in corners:
+        colour = COLOURS[corner["name"]]
+        model_freq, model_h = corner["model_response"]
+        freq, h = corner["response"]
+        axes.semilogx(model_freq, meas.db(model_h), color=colour, linewidth=1.2, label=f"{corner['name']} model")
+        axes.semilogx(freq, meas.db(h), color=colour, linewidth=1.2, linestyle="--",
+                      label=f"{corner['name']} {source}")
+        lower.semilogx(*response_difference_db(model_freq, model_h, freq, h), color=colour, linewidth=1.0)
+    axes.set_ylim(-45, 3)
+    axes.set_ylabel("Differential gain (dB)", fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
+    lower.set_xlabel("Frequency (Hz)", fontsize=8)
+    lower.set_ylabel(f"Model less\n{source} (dB)", fontsize=7)
+    for each in (axes, lower):
+        each.grid(True, which="both", linewidth=0.3)
+        each.tick_params(labelsize=8)
+    return save_plot(figure, path)
+
+
+def plot_cutoff_code(corners, source, run_name, path):
+    figure, axes = new_plot(f"Cutoff against trim code, model (lines) and {source} (points)", run_name)
+    for corner in corners:
+        colour = COLOURS[corner["name"]]
+        table = corner["table"]
+        axes.plot(list(CODES), table["model"] / 1e6, color=colour, linewidth=1.2, label=f"{corner['name']} model")
+        axes.plot(list(CODES), table["transistors"] / 1e6, color=colour, linestyle="none", marker="o",
+                  markersize=3, label=f"{corner['name']} {source}")
+        axes.plot([corner["code"]], [table["transistors"][corner["code"]] / 1e6], color=colour,
+                  linestyle="none", marker="s", markersize=7, markerfacecolor="none")
+    axes.axhline(10, color="grey", linewidth=0.6)
+    axes.set_xlabel("Trim code (squares: trimmed code)", fontsize=8)
+    axes.set_ylabel("Cutoff (MHz)", fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
+    return save_plot(figure, path)
+
+
+def plot_cutoff_temperature(corners, source, run_name, path):
+    figure, axes = new_plot(f"Cutoff against temperature, code held ({source})", run_name)
+    for corner in corners:
+        axes.plot(TEMPERATURES, corner["temperature"], color=COLOURS[corner["name"]], marker="o", markersize=4,
+                  linewidth=1.2, label=f"{corner['name']} {source}")
+    axes.set_xlabel("Temperature (C)", fontsize=8)
+    axes.set_ylabel("Cutoff (MHz)", fontsize=8)
+    axes.legend(fontsize=7)
+    return save_plot(figure, path)
+
+
+def plot_noise(corners, source, run_name, path):
+    figure, axes = new_plot(f"Differential output noise density ({source})", run_name)
+    for corner in corners:
+        freq, density = corner["noise_density"]
+        axes.loglog(freq, 1e9 * density, color=COLOURS[corner["name"]], linewidth=1.2,
+                    label=f"{corner['name']} {source}")
+    axes.set_xlabel("Frequency (Hz)", fontsize=8)
+    axes.set_ylabel("Noise density (nV/sqrt(Hz))", fontsize=8)
+    axes.legend(fontsize=7)
+    return save_plot(figure, path)
+
+
+def plot_hd3(corners, source, run_name, path, against):
+    if against == "amplitude":
+        title = "HD3 against output amplitude at 2 MHz"
+        x_values = [1e3 * amplitude for amplitude in AMPLITUDES_VPP]
+        key, point, label = "model_amplitude", 1e3 * TONE_VPP, "Differential output (mVpp)"
+    else:
+        title = "HD3 against tone frequency at 300 mVpp"
+        x_values = [freq / 1e6 for freq in FREQUENCIES_HZ]
+        key, point, label = "model_frequency", TONE_HZ / 1e6, "Tone frequency (MHz)"
+    figure, axes = new_plot(f"{title}, model (lines) and {source} (points)", run_name)
+    for corner in corners:
+        colour = COLOURS[corner["name"]]
+        axes.plot(x_values, [level for level, _ in corner[key]], color=colour, linewidth=1.2, marker=".",
+                  markersize=4, label=f"{corner['name']} model")
+        axes.plot([point], [corner["hd3"]], color=colour, linestyle="none", marker="o", markersize=6,
+                  label=f"{corner['name']} {source}")
+    axes.set_xlabel(label, fontsize=8)
+    axes.set_ylabel("HD3 (dBc)", fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
+    return save_plot(figure, path)
+
+
+# markdown
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def caption(source, run_name):
+    return f"*{source}, run \"{run_name}\".*"
+
+
+def describe_runs(reports, folder_count):
+    whole = [report for report in reports if report is not None]
+    if len(whole) == 1 and folder_count == 1:
+        report = whole[0]
+        return (f"The run is one whole `signoff run {CONFIG}` (signoff {report.get('version', 'of unknown version')}), "
+                f"which ended SIGNOFF {report['verdict']}.")
+    if not whole:
+        return (f"The figures come from {folder_count} single-bench runs of `signoff sim {CONFIG}`, merged. "
+                f"They are not a sign-off, and no verdict applies to them.")
+    return (f"The figures come from {folder_count} run folders merged, {len(whole)} of them whole sign-off runs. "
+            f"They are not one sign-off, and no single verdict applies to them.")
+
+
+def corner_row(corners, label, render):
+    return [label] + [render(corner) for corner in corners]
+
+
+def netlist_text(cells):
+    """How the transistor filter was netlisted, in words."""
+    extracted = sorted(cell for cell, source in cells.items() if source == "extracted")
+    schematic = sorted(cell for cell, source in cells.items() if source == "schematic")
+    parts = []
+    if extracted:
+        drawn = " (drawn with its pb_cmfb in one flat cell)" if "pb_gm" in extracted and "pb_cmfb" not in cells else ""
+        parts.append(f"{' and '.join(extracted)}{drawn} extracted by Magic from its layout with the wiring "
+                     f"capacitance and no wire resistance")
+    if schematic:
+        loads = " with estimated wire loads" if extracted else ""
+        parts.append(f"{', '.join(schematic[:-1]) + ' and ' if len(schematic) > 1 else ''}{schematic[-1]} "
+                     f"from {'their schematics' if len(schematic) > 1 else 'its schematic'}{loads}")
+    return ", and ".join(parts)
+
+
+def write_markdown(path, corners, conditions, rows, run_name, cells, reports, folder_count, plots):
+    names = [corner["name"] for corner in corners]
+    source = cells["pb_gm"]
+    measured = source.capitalize()
+    power_reason = rows["power"].get("reason", "the specification gives no supply power at this corner")
+
+    def figure(plot, alt):
+        return f"![{alt}]({pathlib.Path(os.path.relpath(plot, path.parent)).as_posix()})"
+
+    typical = next(corner for corner in corners if corner["name"] == "tt")["table"]["transistors"]
+
+    text = []
+    text.append("# pleatbiquad datasheet")
+    kind = "sign-off run" if folder_count == 1 and reports[0] is not None else "runs"
+    text.append(f"This file is generated by benches/datasheet.py from the {kind} \"{run_name}\" and from the "
+                f"model, so it must not be edited by hand. Run `make datasheet` again instead.")
+    text.append("pleatbiquad is a fully differential second-order Butterworth gm-C lowpass in SKY130 with a 10 MHz "
+                "cutoff, the channel-select filter of a direct-conversion receiver. Four identical transconductors "
+                "(pb_gm) and two 5-bit MIM banks set the response, and a constant-gm bias cell makes every "
+                "transconductance follow one over the poly resistance. The output drives the ADC's sampling capacitors "
+                "(2 pF per side) directly.")
+
+    text.append("## Pins")
+    text.append(table(["Pin", "Direction", "Description"], [
+        ["inp, inn", "in", "Differential input, 0.9 V common mode"],
+        ["outp, outn", "out", "Differential output into the ADC's sampling capacitors, 0.9 V common mode"],
+        ["vcm", "in", "0.9 V common-mode reference, gates only"],
+        ["t0 to t4", "in", "Trim code, t4 the most significant bit, 1.8 V CMOS levels"],
+        ["vdd, vss", "supply", "1.71 to 1.89 V"],
+    ]))
+
+    text.append("## Normal operation")
+    text.append(f"The trim code on t4 to t0 switches unit MIM capacitors into both integrating nodes. A higher "
+                f"code adds capacitance and lowers the cutoff, from {typical[0] / 1e6:.2f} MHz at code 0 to "
+                f"{typical[-1] / 1e6:.2f} MHz at code 31 at tt ({source}). The code is chosen once at 27 C and "
+                f"1.8 V, as the one whose cutoff lies nearest 10 MHz, and is then held over temperature and "
+                f"supply. Every trimmed bench below makes that same search at its own process before it measures.")
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, "Trimmed code", lambda c: str(c["code"])),
+        corner_row(corners, "Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz)",
+                   lambda c: " / ".join(f"{value:.2f}" for value in c["cutoff"])),
+        corner_row(corners, "Largest trim step (%)", lambda c: f"{c['step_pct']:.3f}"),
+    ]))
+    text.append(caption(measured, run_name))
+
+    text.append("## Sources of the figures")
+    text.append(f"Every figure is marked by its source. \"{source.capitalize()}\" figures come from the transistor "
+                f"filter in the run's own benches, with {netlist_text(cells)}. "
+                "\"Model\" figures come from the Verilog-A model filter (pb_lpf_model) with the values that the "
+                "model bench characterised at that corner, the same source, trim pins and ADC load as the benches, "
+                "and the corner's own PDK header. The model records are run by this script, because they are too "
+                f"long for CI. {describe_runs(reports, folder_count)}")
+    text.append(table(["Corner", "Process", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],
+                      [[name, conditions[name]["process"], number_text(conditions[name]["vdd"]),
+                        number_text(conditions[name]["temp"]), PASSIVES[conditions[name].get("res")]]
+                       for name in names]))
+
+    text.append("## Cutoff against code")
+    text.append("The model bench runs the model filter and the transistor filter at all 32 codes at the corner's "
+                "own temperature and supply. The trimmed code of each corner is marked with an asterisk.")
+    text.append(figure(plots["cutoff_code"], "Cutoff against code"))
+    header = ["Code"]
+    for name in names:
+        header += [f"{name} {source} (MHz)", f"{name} model (MHz)"]
+    code_rows = []
+    for code in CODES:
+        row = [str(code)]
+        for corner in corners:
+            mark = "*" if code == corner["code"] else ""
+            row += [f"{corner['table']['transistors'][code] / 1e6:.3f}{mark}",
+                    f"{corner['table']['model'][code] / 1e6:.3f}{mark}"]
+        code_rows.append(row)
+    text.append(table(header, code_rows))
+    text.append(caption(f"{measured} and model, both from the model bench", run_name))
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, "Largest model error over the codes (%)",
+                   lambda c: f"{c['model_error'][0]:+.3f} at code {c['model_error'][1]}"),
+    ]))
+    text.append(caption("Model against " + source, run_name))
+
+    text.append("## Cutoff against temperature")
+    text.append("The code found at 27 C and 1.8 V is held while the temperature moves, at the corner's own "
+                "supply. The drift is taken against the cutoff at 27 C and the same supply.")
+    text.append(figure(plots["cutoff_temperature"], "Cutoff against temperature"))
+    text.append(table(["Temperature (C)"] + names,
+                      [[number_text(temp)] + [f"{corner['temperature'][index]:.3f}" for corner in corners]
+                       for index, temp in enumerate(TEMPERATURES)]
+                      + [["Drift at -40 / 85 C (%)"] + [" / ".join(f"{value:+.2f}" for value in corner["drift"])
+                                                       for corner in corners]]))
+    text.append(caption(f"{measured}, cutoff in MHz", run_name))
+
+    text.append("## Response and passband gain")
+    text.append("The response is taken at each corner's own temperature and supply with the trimmed code, "
+                "from the tune bench on the transistors and from this script's run of the model.")
+    text.append(figure(plots["response"], "Response"))
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, f"Cutoff, {source} (MHz)", lambda c: f"{c['fc_transistors']:.3f}"),
+        corner_row(corners, "Cutoff, model (MHz)", lambda c: f"{c['model_fc']:.3f}"),
+        corner_row(corners, f"Passband gain at 1 MHz, {source} (dB)", lambda c: f"{c['gain']:+.3f}"),
+        corner_row(corners, "Passband gain at 1 MHz, model (dB)", lambda c: f"{c['model_gain']:+.3f}"),
+        corner_row(corners, f"Passband peaking, {source} (dB)", lambda c: f"{c['peaking']:.4f}"),
+    ]))
+    text.append(caption(f"{measured} and model as marked", run_name))
+
+    text.append("## Noise")
+    text.append("The differential output noise is found by .noise from 10 kHz to 100 MHz with the trimmed code, "
+                "the source's 500 Ohm per side included.")
+    text.append(figure(plots["noise"], "Output noise density"))
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, "Output noise, 10 kHz to 100 MHz (uVrms)", lambda c: f"{c['noise']:.1f}"),
+    ]))
+    text.append(caption(measured, run_name))
+
+    text.append("## Distortion")
+    text.append("HD3 is the third harmonic of a tone against the tone at the differential output, with the input "
+                "amplitude set from the small-signal gain so the output has the wanted peak-to-peak amplitude. "
+                "The specification's point is 300 mVpp at 2 MHz, which the hd3 bench measures on the transistors. "
+                "The sweeps come from the model, whose cells limit their current by a tanh. The model's output "
+                f"amplitude came within {100 * max(c['amplitude_error'] for c in corners):.1f}% of the wanted "
+                "amplitude at every point.")
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, f"HD3 at 300 mVpp, 2 MHz, {source} (dBc)", lambda c: f"{c['hd3']:.1f}"),
+        corner_row(corners, "HD3 at 300 mVpp, 2 MHz, model (dBc)", lambda c: f"{c['model_hd3']:.1f}"),
+    ]))
+    text.append(caption(f"{measured} and model as marked", run_name))
+    text.append(figure(plots["hd3_amplitude"], "HD3 against amplitude"))
+    text.append(table(["Output (mVpp)"] + names,
+                      [[f"{1e3 * amplitude:g}"] + [f"{corner['model_amplitude'][index][0]:.1f}" for corner in corners]
+                       for index, amplitude in enumerate(AMPLITUDES_VPP)]))
+    text.append(caption("Model, HD3 in dBc at 2 MHz", run_name))
+    text.append(figure(plots["hd3_frequency"], "HD3 against frequency"))
+    text.append(table(["Tone (MHz)"] + names,
+                      [[f"{freq / 1e6:g}"] + [f"{corner['model_frequency'][index][0]:.1f}" for corner in corners]
+                       for index, freq in enumerate(FREQUENCIES_HZ)]))
+    text.append(caption("Model, HD3 in dBc at 300 mVpp", run_name))
+
+    text.append("## Offset")
+    count = corners[0]["offset"]["count"]
+    text.append(f"The differential output offset is taken untrimmed into the sampling load, with the inputs at "
+                f"0.9 V, over {count} mismatch samples at each corner. Sigma is the sample standard deviation.")
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, "Mean (mV)", lambda c: f"{c['offset']['mean']:+.2f}"),
+        corner_row(corners, "Sigma (mV)", lambda c: f"{c['offset']['sigma']:.2f}"),
+        corner_row(corners, "Mean - 3 sigma / mean + 3 sigma (mV)",
+                   lambda c: f"{c['offset']['low']:+.2f} / {c['offset']['high']:+.2f}"),
+    ]))
+    text.append(caption(measured, run_name))
+
+    text.append("## Output common mode and power")
+    text.append("The common mode is averaged over the last 2 us of the hd3 bench's 2 MHz tone at 300 mVpp. The "
+                "supply power is the idle power of the whole filter with its bias.")
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, "Output common mode (V)", lambda c: f"{c['output_cm']:.3f}"),
+        corner_row(corners, "Node 1 common mode (V)", lambda c: f"{c['node1_cm']:.3f}"),
+        corner_row(corners, "Supply power (mW)",
+                   lambda c: f"{c['power']:.2f}" if c["power"] is not None else f"not run ({power_reason})"),
+    ]))
+    text.append(caption(measured, run_name))
+
+    text.append("## Model values")
+    text.append("The model bench takes these values of pb_lpf_model from the transistor cells at each corner, "
+                "with pb_gm extracted and biased by pb_bias. models/corners/ holds them as .param lines for "
+                "a deck that uses the model. tau is signed, and the fixed pole f_p is 1 GHz. I_max fits the "
+                "curvature of the cell's DC curve below three quarters of its plateau, so the model is not "
+                "meant for overload.")
+    text.append(table(["Value"] + names, [
+        corner_row(corners, label, lambda c, name=name, scale=scale: f"{c['model_values'][name] * scale:.4g}")
+        for name, label, scale in MODEL_VALUES]))
+    text.append(caption("Model bench, characterised on the extracted pb_gm", run_name))
+
+    text.append("## Layout of pb_gm")
+    text.append("One pb_gm with its pb_cmfb is drawn flat in one cell, every half mirroring the other about the "
+                "vertical axis. "
+                + ("Its extracted netlist is the one that the extracted figures above ran on."
+                   if source == "extracted" else "The figures above ran on the schematic, not on this layout."))
+    text.append(figure(LAYOUT_PICTURE, "pb_gm layout"))
+
+    path.write_text("\n\n".join(text) + "\n")
+    return path
+
+
+# main
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Writes the datasheet from a sign-off run of signoff/lpf.toml.")
+    parser.add_argument("--run", action="append", required=True,
+                        help="sign-off run folder, such as build/signoff/lpf; give it again to merge single-bench runs")
+    parser.add_argument("--name", required=True, help="name of the run, printed beside every figure")
+    parser.add_argument("--doc", default=str(DOC), help="markdown to write; the plots go in the folder of its name")
+    parser.add_argument("--work", default=str(WORK), help="folder for the model's ngspice runs")
+    args = parser.parse_args(argv)
+    if not args.name.strip():
+        parser.error("the run name is empty (make datasheet RUN_NAME=...)")
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
+    try:
+        conditions, rows = read_config()
+        runs = Runs(args.run)
+        reports = runs.kinds()
+        corners = [read_benches(runs, name, conditions[name], rows) for name in CORNERS]
+        cells = runs.cells()
+        source = cells["pb_gm"]
+        for corner in corners:
+            add_model_records(corner, pathlib.Path(args.work) / corner["name"])
+
+        if not LAYOUT_PICTURE.is_file():
+            raise DatasheetError(f"{LAYOUT_PICTURE} is missing (make layout-png)")
+        doc = pathlib.Path(args.doc)
+        plots_folder = doc.with_suffix("")
+        plots_folder.mkdir(parents=True, exist_ok=True)
+        name = args.name.strip()
+        plots = {
+            "response": plot_response(corners, source, name, plots_folder / "response.png"),
+            "cutoff_code": plot_cutoff_code(corners, source, name, plots_folder / "cutoff_code.png"),
+            "cutoff_temperature": plot_cutoff_temperature(corners, source, name,
+                                                          plots_folder / "cutoff_temperature.png"),
+            "noise": plot_noise(corners, source, name, plots_folder / "noise_density.png"),
+            "hd3_amplitude": plot_hd3(corners, source, name, plots_folder / "hd3_amplitude.png", "amplitude"),
+            "hd3_frequency": plot_hd3(corners, source, name, plots_folder / "hd3_frequency.png", "frequency"),
+        }
+        write_markdown(doc, corners, conditions, rows, name, cells, reports, len(runs.folders), plots)
+        for corner in corners:
+            write_model_corner(corner, name)
+    except (DatasheetError, meas.MeasureError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+
+    for corner in corners:
+        print(f"{corner['name']}: code {corner['code']}, HD3 at 300 mVpp 2 MHz {source} {corner['hd3']:.2f} dBc, "
+              f"model {corner['model_hd3']:.2f} dBc")
+    print(f"datasheet: wrote {args.doc}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

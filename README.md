@@ -115,13 +115,68 @@ nearer the vdd rail; outp and outn carry 21.3 and 21.2 fF, and s1p and s1n 47.5 
 
 ![pb_gm layout](doc/pb_gm_layout.png)
 
+## Behavioural model
+
+models/ holds a Verilog-A model of the filter for system simulation, compiled by OpenVAF (`make
+models` writes build/models/pb_gm_va.osdi and pb_capbank_va.osdi). It is continuous-time and uses
+no event functions.
+
+Each transconductor (pb_gm_va) pushes a differential current I_max tanh(G y / I_max) into its
+outputs, where y follows the input difference v through (1 + s tau) / (1 + s / 2 pi f_p). The pole
+f_p is fixed at 1 GHz and tau is signed, so the model carries the cell's small lag or lead at
+10 MHz without an unstable pole. Each output has a capacitance C_o to vss, the two outputs share a
+conductance g_o / 2 (g_o per side for a differential signal, none for the common mode), and each
+input has a capacitance C_i. The common mode is held by equal currents K (vcm - v_cm) into both
+outputs, where v_cm is the mean of the sense pins, so K loads only the common mode. A trim bank
+(pb_capbank_va) is C_0 + k C_u per side, with the switched part behind its switches' on
+resistance (R_on per unit) and k read from the pins t0 to t4 against 0.9 V.
+
+The model bench (`signoff sim signoff/lpf.toml model --corner CORNER`, and every corner in the
+sign-off) takes every value at its corner from the transistor cells, with pb_gm extracted and
+biased by pb_bias as in the filter:
+
+| Value | Taken from |
+|---|---|
+| G, tau | Short-circuit transconductance at 10 MHz, outputs held at 0.9 V, tau from the lag against 1 kHz |
+| C_i | Input admittance in the same run |
+| g_o, C_o | Output admittance at 10 MHz, outputs driven purely differentially |
+| K | Output admittance at 1 kHz, outputs driven purely in common mode |
+| I_max | DC sweep of the differential input, tanh fitted where the current is below 3/4 of its plateau |
+| C_0, C_u, R_on | Each bank's admittance at 10 MHz at codes 0 and 31, with the sizes that pb_lpf_open places |
+| Supply current | The bias cell's and four times one cell's, at the operating point |
+
+I_max is fitted to the curvature of the cell's DC curve at the filter's signal levels, which sets
+HD3. The cell itself clips harder, at its folding-branch current (the plateau, printed as
+model.plateau_ua), so the model is not meant for overload. The bench then runs the transistor
+filter and the model filter with the same source and ADC load at all 32 codes and prints the worst
+cutoff error (model.fc_err_pct), the error at the code the trim search picks at 27 C and 1.8 V,
+and the model's cutoff at every code. It fails on any negative element other than tau. Each
+corner's values are in the datasheet and in models/corners/.
+
+A deck uses the model like this (the values of one corner included from models/corners/):
+
+```
+.include models/corners/tt.spice
+.include models/pb_lpf_model.spice
+xlpf inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf_model
++ g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
++ c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
+.control
+pre_osdi build/models/pb_gm_va.osdi build/models/pb_capbank_va.osdi
+.endc
+```
+
+The subcircuit has the pins of pb_lpf and holds no ADC load, so the deck adds its own. Run its
+transients with `.option method=gear`: the bank's switch time constant (about 57 ps) is far below a
+useful step, and under the trapezoidal rule a tone run at ss_cold did not finish.
+
 ## Setup and use
 
-The project needs ngspice 45, the sky130A kit under `$PDK_ROOT`, Magic, Netgen and KLayout with its
-Python module (the flow's `$PYTHON_EXE` has it), Python 3 with numpy and pytest, and `signoff`, the
-project's sign-off tool, which runs the benches at every corner, checks the
-layout (DRC, LVS, extraction) and judges the rows of the specification. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
+The project needs ngspice 45, OpenVAF, the sky130A kit under `$PDK_ROOT`, Magic, Netgen and KLayout
+with its Python module (the flow's `$PYTHON_EXE` has it), Python 3 with numpy, matplotlib and
+pytest, and `signoff`, the project's sign-off tool, which runs the benches at every corner, checks
+the layout (DRC, LVS, extraction) and judges the rows of the specification. Only a run whose last
+line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
 signoff/pending.
 
 ```
@@ -131,6 +186,8 @@ make test       # the measurement code's tests, then signoff run on every config
 make crossings  # each block's shortest bench at the crossings, written to doc/crossings.md
 make layout-png # doc/pb_gm_layout.png from the built GDS
 make replica    # the headroom bench's replica devices, after any change to the cells
+make models     # the Verilog-A model, compiled by OpenVAF into build/models/
+make datasheet RUN=build/signoff/lpf RUN_NAME="..."   # doc/datasheet.md from one sign-off run
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout and calls `make test`.
@@ -146,7 +203,9 @@ at.
 | cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank, and the top level pb_lpf with pb_lpf_open |
 | layout/ | The script that draws pb_gm with Magic's device generators, and the script that renders it |
 | benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), the headroom bench's generated replica devices, and the crossing runs |
-| benches/post/ | The measurement code that turns each bench's data into its figures, and the replica generator |
+| benches/post/ | The measurement code that turns each bench's data into its figures, the model's characterisation code, and the replica generator |
+| benches/model/ | The model bench: block decks of pb_gm and pb_capbank, the transistor and model filters at every code, and the script that runs them |
+| models/ | The Verilog-A transconductor and trim bank, the model filter subcircuit, and each corner's values (models/corners/, generated) |
 | signoff/ | The sign-off configurations (lpf.toml for the filter, gm.toml for the drawn pb_gm), the locked limits (an exact copy) and the pending list |
 | tests/ | Tests of the measurement code; tests/cases/ holds the inputs the project wrote for them, tests/faults/ the planted faults |
 | doc/ | The design review table, the design failures met so far, the crossing runs and the layout picture |
@@ -160,7 +219,9 @@ each cell's folding-branch current from its own supply current, so no bench prob
 inside the extracted pb_gm. The headroom bench drives a copy of every device at the node voltages
 of the running filter, because the extracted cell's devices cannot be probed.
 
-Three planted faults are [[fault]] entries that sign-off applies to a copy: the damping cell's
+Four planted faults are [[fault]] entries that sign-off applies to a copy: the damping cell's
 inputs crossed (must fail function_tt), the start-up device wired to the wrong node (must fail
-startup at both ramps and every corner) and one pair of input fingers drawn onto the other
-folding node (must fail LVS).
+startup at both ramps and every corner), both degeneration halves drawn and netlisted at half
+length (must fail model_trim, the model's cutoff at the trimmed code, which the model only sees
+through its characterisation) and one pair of input fingers drawn onto the other folding node
+(must fail LVS).
