@@ -20,7 +20,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; SIGNOFF OPEN exits 0, FAIL and ERROR do not
-signoff: layout
+signoff: layout models
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -44,9 +44,10 @@ crossings: layout
 # behavioural models for ngspice, one OSDI library per Verilog-A module
 models: $(patsubst models/%.va,build/models/%.osdi,$(wildcard models/*.va))
 
+# Each corner of the model bench calls make models, so the library is renamed into place whole.
 build/models/%.osdi: models/%.va
 	@mkdir -p $(@D)
-	openvaf $< -o $@
+	openvaf $< -o $@.$$$$ && mv $@.$$$$ $@
 
 # doc/datasheet.md from one sign-off run and the model filter, outside CI
 RUN ?= build/signoff/lpf
