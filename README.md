@@ -37,14 +37,15 @@ Q = 0.707 with w0 = 1.414 G / C2.
 ## Results
 
 Every filter figure below comes from the sign-off run of `signoff run signoff/lpf.toml` inside
-one CI run of commit a9974aa on a clean clone (2026-12-20), with the kit's models at each corner:
+one CI run of commit e52c7cd on a clean clone (2026-12-21), with the kit's models at each corner:
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
-85 C, low). The four transconductors are the drawn pb_gm, extracted by Magic with its wiring
-capacitance (no wire resistance). pb_bias and pb_capbank are still schematics with estimated wire
-loads. The sign-off table words every row as "met on the schematic", although each run's netlist
-holds the extracted pb_gm. The trim code is
-found by each bench at 27 C and 1.8 V and then held; it came out as 13 at tt, 0 at ss_cold and 31
-at ff_hot.
+85 C, low). That run ended SIGNOFF PASS. The four transconductors are the drawn pb_gm, extracted
+by Magic with its wiring capacitance (no wire resistance). pb_bias and pb_capbank are still
+schematics with estimated wire loads. The sign-off table words every row as "met on the
+schematic", although each run's netlist holds the extracted pb_gm. The trim code is found by each
+bench at 27 C and 1.8 V and then held; it came out as 13 at tt, 0 at ss_cold and 31 at ff_hot.
+doc/datasheet.md is generated from the same run and gives the figures per corner with their
+curves, the model's 32-code table and the model's records of HD3 against amplitude and frequency.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -66,6 +67,9 @@ at ff_hot.
 | Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
 | Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 115.1 | 72.9 | 169.3 |
 | Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 83.2 | 55.0 | 70.5 |
+| Model cutoff against the transistors, worst of the 32 codes (%) | within 3 | +0.032 | +0.026 | +0.034 |
+| Model cutoff against the transistors at the trimmed code (%) | printed only | +0.020 | +0.020 | +0.017 |
+| Model cutoff at the trimmed code (MHz) | 9.5 to 10.5 at tt (project row) | 9.977 | | |
 
 The worst common-mode case at every corner is node 2 at code 0 with the ADC's capacitors removed,
 which a floating or switched-off sampling capacitor gives the loop. The headroom figure is set by
@@ -82,9 +86,10 @@ rules, an LVS match against pb_gm with pb_cmfb under it, and the planted layout 
 | Area (um2) | | 9324 | | |
 | Extracted wiring capacitance, sum over nets (fF) | | 848 | | |
 
-The model row (the Verilog-A filter against the transistors) has no figure yet, because the
-model is not built. HD3 misses its stretch goal at ss_cold. What is still open is listed in
-signoff/pending, which CI prints. Each block's shortest bench was also run at the crossings of the
+The model rows compare the Verilog-A filter, with every value characterised at the same corner on
+the extracted pb_gm, against the transistor filter at the same code, temperature and supply. HD3
+misses its stretch goal at ss_cold. signoff/pending, which CI prints, is empty.
+Each block's shortest bench was also run at the crossings of the
 specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the
 transistors); doc/crossings.md holds those figures.
 
@@ -191,10 +196,10 @@ make datasheet RUN=build/signoff/lpf RUN_NAME="..."   # doc/datasheet.md from on
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout and calls `make test`.
-A whole CI run of commit a9974aa on a clean clone, with an empty HOME and CI=true, took 1267 s of
-wall time on 8 cores, of which the filter's rows took 823 s and its two planted faults 389 s. That
-is more than the 15 minutes aimed for with the drawn cell, and within the 30 minutes that CI aims
-at.
+A whole CI run of commit e52c7cd on a clean clone, with an empty HOME and CI=true, took 1787 s of
+wall time on 8 cores: 40 s of tests, 1055 s for the filter's rows (the model bench among them) and
+656 s for its three planted circuit faults, which run in parallel and wait on the start-up fault.
+That is within the 30 minutes that CI aims at, but by only 13 s.
 
 ## Layout of the repository
 
@@ -211,7 +216,7 @@ at.
 | doc/ | The design review table, the design failures met so far, the crossing runs and the layout picture |
 
 The benches are the ones the limits file names (tune, trim, function, hd3, noise, offset, power,
-cmloop, startup), gmcell and gmphase, which print the phase of one cell's G at 10 MHz (biased by
+cmloop, startup, and model, a command bench in benches/model/), gmcell and gmphase, which print the phase of one cell's G at 10 MHz (biased by
 pb_bias, and by a poly resistor from vdd), and headroom. pb_lpf is one instance of pb_lpf_open,
 which brings out each node's common-mode sense and each cell's supply. The cmloop bench uses it to
 break both cells' common-mode sense of a node with one injection, and the offset bench to read
