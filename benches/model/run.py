@@ -2,7 +2,6 @@
 against the transistor filter at all 32 codes."""
 
 import concurrent.futures
-import math
 import os
 import pathlib
 import subprocess
