@@ -196,10 +196,13 @@ make datasheet RUN=build/signoff/lpf RUN_NAME="..."   # doc/datasheet.md from on
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout and calls `make test`.
-A whole CI run of commit e52c7cd on a clean clone, with an empty HOME and CI=true, took 1787 s of
-wall time on 8 cores: 40 s of tests, 1055 s for the filter's rows (the model bench among them) and
-656 s for its three planted circuit faults, which run in parallel and wait on the start-up fault.
-That is within the 30 minutes that CI aims at, but by only 13 s.
+Two whole CI runs on clean clones, with an empty HOME and CI=true, took 1787 s (commit e52c7cd)
+and 2214 s (commit ab9b89b, which only drops an unused import) of wall time on 8 cores. In the
+second, the filter's rows took 1351 s and its three planted circuit faults 785 s, a time set by the
+start-up fault, since the faults run in parallel. CI therefore runs at or over the 30 minutes it
+aims at. The rows are bound by the cores. Their single-threaded runs add up to about 9900 s in the
+second run (read from each run folder's file times): the 90 offset samples take 2400 s, start-up
+1800 s, HD3 1200 s, tune 1200 s, trim 1000 s and the model bench 960 s.
 
 ## Layout of the repository
 
