@@ -18,6 +18,7 @@ import numpy as np  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+import modelfit  # noqa: E402
 import pbmeas as meas  # noqa: E402
 
 
@@ -345,34 +346,7 @@ def header_conditions(path):
     return parse_number(temp.group(1), f"{path} .temp"), parse_number(vdd.group(1), f"{path} vdd")
 
 
-def largest_step_pct(cutoffs):
-    """Largest fc(k) / fc(k+1) - 1 over neighbouring codes, in %."""
-    cutoffs = np.asarray(cutoffs, dtype=float)
-    steps = 100 * (cutoffs[:-1] / cutoffs[1:] - 1)
-    return float(steps.max())
-
-
-def worst_error(errors):
-    """The error of largest magnitude, with its sign, and its index."""
-    errors = np.asarray(errors, dtype=float)
-    index = int(np.argmax(np.abs(errors)))
-    return float(errors[index]), index
-
-
 # measurements on the records
-
-def hd3(time, vout, freq, window=WINDOW):
-    """HD3 in dBc and the output's peak-to-peak amplitude, over whole periods of freq."""
-    periods = math.floor(window * freq * (1 + 1e-9))
-    if periods < 1:
-        raise meas.MeasureError(f"a {window:.4g} s window holds no period of {freq:.4g} Hz")
-    span = periods / freq
-    first = abs(meas.tone(time, vout, freq, span))
-    if first < 1e-6:
-        raise meas.MeasureError(f"no {freq / 1e6:g} MHz tone in the record")
-    third = abs(meas.tone(time, vout, 3 * freq, span))
-    return float(meas.db(third / first)), 2 * first
-
 
 def integrated_rms(freq, density):
     """RMS of a noise density in V/sqrt(Hz), taken as a power law between neighbouring points."""
@@ -497,7 +471,7 @@ def run_model(corner, model_folder, code, points, work, osdi=OSDI):
     tones = []
     for index, (tone_freq, vpp) in enumerate(points):
         time, record = meas.read_wrdata(work / f"tone_{index:02d}.dat", ["vout"])
-        level, measured = hd3(time, record["vout"], tone_freq)
+        level, measured = meas.hd3(time, record["vout"], tone_freq, WINDOW)
         if abs(measured / vpp - 1) > AMPLITUDE_TOLERANCE:
             raise DatasheetError(f"model at {corner}: {measured * 1e3:.4g} mVpp at the output where "
                                  f"{vpp * 1e3:.4g} mVpp was set ({tone_freq / 1e6:g} MHz)")
@@ -531,8 +505,8 @@ def read_benches(runs, corner, conditions, rows):
 
     # cutoff against code
     figures["table"] = read_model_table(runs.file("model", corner, "model_table.csv"))
-    figures["model_error"] = worst_error(figures["table"]["error_pct"])
-    figures["step_pct"] = largest_step_pct(figures["table"]["transistors"])
+    figures["model_error"] = modelfit.worst_error(figures["table"]["error_pct"])
+    figures["step_pct"] = meas.largest_step_pct(figures["table"]["transistors"])
 
     # cutoff after trim and against temperature, code held
     figures["cutoff"] = [runs.value("cutoff", where_text(corner, (("temp", 27), ("vdd", supply))), "MHz")

@@ -129,38 +129,6 @@ def read(run, corner="tt"):
     return datasheet.read_benches(datasheet.Runs([run]), corner, CONDITIONS, ROWS)
 
 
-# HD3 from a transient
-
-def tone_record(freq, peak, hd3_dbc, harmonic_phase=0.7, uneven=True, duration=4e-6):
-    time = np.linspace(0, duration, 16001)
-    if uneven:
-        time[1:-1] += 0.3 * (time[1] - time[0]) * np.sin(np.arange(1, len(time) - 1))
-    third = peak * 10 ** (hd3_dbc / 20)
-    vout = 0.002 + peak * np.sin(2 * np.pi * freq * time) + third * np.sin(6 * np.pi * freq * time + harmonic_phase)
-    return time, vout
-
-
-@pytest.mark.parametrize("level", [-50.0, -30.0, -70.0])
-def test_hd3_known_level(level):
-    time, vout = tone_record(2e6, 0.15, level)
-    hd3, vpp = datasheet.hd3(time, vout, 2e6)
-    assert hd3 == pytest.approx(level, abs=0.1)
-    assert vpp == pytest.approx(0.3, rel=1e-4)
-
-
-def test_hd3_window_holds_whole_periods_only():
-    time, vout = tone_record(1.5e6, 0.05, -45.0)
-    hd3, vpp = datasheet.hd3(time, vout, 1.5e6)
-    assert hd3 == pytest.approx(-45.0, abs=0.1)
-    assert vpp == pytest.approx(0.1, rel=1e-4)
-
-
-def test_hd3_without_a_tone_fails():
-    time = np.linspace(0, 4e-6, 4001)
-    with pytest.raises(pbmeas.MeasureError, match="no 2 MHz tone"):
-        datasheet.hd3(time, np.full(len(time), 0.9), 2e6)
-
-
 # integrated noise
 
 def test_white_noise_integrates_to_density_times_root_bandwidth():
@@ -201,23 +169,6 @@ def test_offset_worst_bound_has_the_larger_magnitude_either_way():
 def test_offset_needs_two_samples():
     with pytest.raises(pbmeas.MeasureError, match="1 offset samples"):
         datasheet.offset_statistics([3.0])
-
-
-@pytest.mark.parametrize("errors, expected", [([0.5, -0.7, 0.1], (-0.7, 1)), ([-0.5, 0.7, 0.1], (0.7, 1)),
-                                              ([0.9, -0.2], (0.9, 0)), ([-0.2, -0.9], (-0.9, 1))])
-def test_worst_model_error_keeps_its_sign(errors, expected):
-    assert datasheet.worst_error(errors) == pytest.approx(expected)
-
-
-def test_largest_trim_step_at_either_end():
-    cutoffs = [12.0 * 0.98 ** k for k in range(32)]
-    first = list(cutoffs)
-    first[0] = first[1] * 1.03
-    last = list(cutoffs)
-    last[31] = last[30] / 1.03
-    assert datasheet.largest_step_pct(first) == pytest.approx(3.0)
-    assert datasheet.largest_step_pct(last) == pytest.approx(3.0)
-    assert datasheet.largest_step_pct(cutoffs) == pytest.approx(100 * (1 / 0.98 - 1))
 
 
 def test_response_difference_is_model_less_transistors():

@@ -192,7 +192,11 @@ def test_check_values_fails_a_missing_or_nan_value():
 @pytest.mark.parametrize("errors, expected", [([0.5, -1.2, 1.0], (-1.2, 1)),
                                               ([1.0, -1.2, 0.5], (-1.2, 1)),
                                               ([-0.3, 2.5, 0.1], (2.5, 1)),
-                                              ([0.1, 2.5, -0.3], (2.5, 1))])
+                                              ([0.1, 2.5, -0.3], (2.5, 1)),
+                                              ([0.5, -0.7, 0.1], (-0.7, 1)),
+                                              ([-0.5, 0.7, 0.1], (0.7, 1)),
+                                              ([0.9, -0.2], (0.9, 0)),
+                                              ([-0.2, -0.9], (-0.9, 1))])
 def test_worst_error_in_both_orders(errors, expected):
     assert modelfit.worst_error(np.array(errors)) == expected
 

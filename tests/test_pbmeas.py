@@ -392,3 +392,66 @@ def test_settle_short_record():
 ])
 def test_plain(value, text):
     assert meas.plain(value) == text
+
+
+# HD3 from a transient
+
+def tone_record(freq, peak, hd3_dbc, harmonic_phase=0.7, uneven=True, duration=4e-6):
+    time = np.linspace(0, duration, 16001)
+    if uneven:
+        time[1:-1] += 0.3 * (time[1] - time[0]) * np.sin(np.arange(1, len(time) - 1))
+    third = peak * 10 ** (hd3_dbc / 20)
+    vout = 0.002 + peak * np.sin(2 * np.pi * freq * time) + third * np.sin(6 * np.pi * freq * time + harmonic_phase)
+    return time, vout
+
+
+@pytest.mark.parametrize("level", [-50.0, -30.0, -70.0])
+def test_hd3_known_level(level):
+    time, vout = tone_record(2e6, 0.15, level)
+    hd3, vpp = meas.hd3(time, vout, 2e6, 2e-6)
+    assert hd3 == pytest.approx(level, abs=0.1)
+    assert vpp == pytest.approx(0.3, rel=1e-4)
+
+
+def test_hd3_window_holds_whole_periods_only():
+    time, vout = tone_record(1.5e6, 0.05, -45.0)
+    hd3, vpp = meas.hd3(time, vout, 1.5e6, 2e-6)
+    assert hd3 == pytest.approx(-45.0, abs=0.1)
+    assert vpp == pytest.approx(0.1, rel=1e-4)
+
+
+def test_hd3_without_a_tone_fails():
+    time = np.linspace(0, 4e-6, 4001)
+    with pytest.raises(meas.MeasureError, match="no 2 MHz tone in vout"):
+        meas.hd3(time, np.full(len(time), 0.9), 2e6, 2e-6, "vout")
+
+
+# cutoff against code
+
+def test_largest_trim_step_at_either_end():
+    cutoffs = [12.0 * 0.98 ** k for k in range(32)]
+    first = list(cutoffs)
+    first[0] = first[1] * 1.03
+    last = list(cutoffs)
+    last[31] = last[30] / 1.03
+    assert meas.largest_step_pct(first) == pytest.approx(3.0)
+    assert meas.largest_step_pct(last) == pytest.approx(3.0)
+    assert meas.largest_step_pct(cutoffs) == pytest.approx(100 * (1 / 0.98 - 1))
+
+
+def test_code_cutoffs_in_code_order(tmp_path):
+    freq = benchdata.log_sweep(1e4, 1e8, 400)
+    paths = []
+    for code, cutoff in enumerate((12e6, 10e6, 8e6)):
+        paths.append(tmp_path / f"code_{code}.dat")
+        benchdata.write_wrdata(paths[-1], "frequency", freq, {"h": benchdata.biquad(freq, cutoff)})
+    assert meas.code_cutoffs(paths) == pytest.approx([12e6, 10e6, 8e6], rel=1e-4)
+
+
+def test_code_cutoffs_name_the_failing_code(tmp_path):
+    freq = benchdata.log_sweep(1e4, 1e8, 40)
+    paths = [tmp_path / "code_0.dat", tmp_path / "code_1.dat"]
+    benchdata.write_wrdata(paths[0], "frequency", freq, {"h": benchdata.biquad(freq, 10e6)})
+    benchdata.write_wrdata(paths[1], "frequency", freq, {"h": np.ones(len(freq))})
+    with pytest.raises(meas.MeasureError, match="code 1: no -3 dB point"):
+        meas.code_cutoffs(paths)

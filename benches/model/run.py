@@ -60,14 +60,10 @@ def ngspice(run, deck):
 
 
 def cutoffs(run, prefix):
-    table = []
-    for code in CODES:
-        freq, data = meas.read_wrdata(run / f"{prefix}_{code:02d}.dat", ["h"])
-        try:
-            table.append(meas.cutoff(freq, data["h"]))
-        except MeasureError as error:
-            raise MeasureError(f"{prefix} code {code}: {error}") from None
-    return np.array(table)
+    try:
+        return meas.code_cutoffs([run / f"{prefix}_{code:02d}.dat" for code in CODES])
+    except MeasureError as error:
+        raise MeasureError(f"{prefix} {error}") from None
 
 
 def characterise(run):

@@ -8,15 +8,12 @@ WINDOW = 2e-6
 
 def measure():
     time, data = meas.read_wrdata(meas.run_file("hd3.dat"), ["vout", "vocm", "n1cm"])
-    first = abs(meas.tone(time, data["vout"], FUNDAMENTAL, WINDOW))
-    if first < 1e-6:
-        raise meas.MeasureError("no 2 MHz tone in vout")
-    third = abs(meas.tone(time, data["vout"], 3 * FUNDAMENTAL, WINDOW))
+    hd3_dbc, out_vpp = meas.hd3(time, data["vout"], FUNDAMENTAL, WINDOW, "vout")
     return {
-        "hd3_dbc": float(meas.db(third / first)),
+        "hd3_dbc": hd3_dbc,
         "out_cm_v": meas.window_mean(time, data["vocm"], WINDOW),
         "n1_cm_v": meas.window_mean(time, data["n1cm"], WINDOW),
-        "out_vpp": 2 * first,
+        "out_vpp": out_vpp,
     }
 
 

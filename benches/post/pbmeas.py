@@ -211,6 +211,23 @@ def tone(time, values, freq, window, samples_per_period=20):
     return 2 * segments.sum() / span
 
 
+def hd3(time, values, freq, window, name="the record"):
+    """HD3 in dBc of the tone at freq and the tone's peak-to-peak amplitude.
+
+    Both tones are taken over the same span, the whole periods of freq in the last 'window'
+    seconds, so the fundamental cannot leak into the third harmonic.
+    """
+    periods = math.floor(window * freq * (1 + 1e-9))
+    if periods < 1:
+        raise MeasureError(f"a {window:.4g} s window holds no period of {freq:.4g} Hz")
+    span = periods / freq
+    first = abs(tone(time, values, freq, span))
+    if first < 1e-6:
+        raise MeasureError(f"no {freq / 1e6:g} MHz tone in {name}")
+    third = abs(tone(time, values, 3 * freq, span))
+    return float(db(third / first)), 2 * first
+
+
 def window_mean(time, values, window):
     """Time average over the last 'window' seconds."""
     t, x = _window(time, values, time[-1] - window)
@@ -264,6 +281,24 @@ def cutoff(freq, response):
     if len(below) == 0:
         raise MeasureError(f"no -3 dB point below {freq[-1]:.4g} Hz")
     return 10 ** _crossing(freq, level, below[0] - 1)
+
+
+def code_cutoffs(paths, column="h"):
+    """Cutoff of each trim code's response, with the files given in code order."""
+    table = []
+    for code, path in enumerate(paths):
+        freq, data = read_wrdata(path, [column])
+        try:
+            table.append(cutoff(freq, data[column]))
+        except MeasureError as error:
+            raise MeasureError(f"code {code}: {error}") from None
+    return np.array(table)
+
+
+def largest_step_pct(cutoffs):
+    """Largest fc(k) / fc(k+1) - 1 over neighbouring codes, in %."""
+    cutoffs = np.asarray(cutoffs, dtype=float)
+    return float(100 * (cutoffs[:-1] / cutoffs[1:] - 1).max())
 
 
 def peaking_db(response):
