@@ -27,8 +27,8 @@ ccma vcma 0 10p
 ripa icm inpa 500
 rina icm inna 500
 xa inpa inna outpa outna vcma t0 t1 t2 t3 t4 n1pa n1na s1pa s1na outpa outna vdd vdd vdd vdd vdd 0 pb_lpf_open
-xcadcpa outpa 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
-xcadcna outna 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
+xcadcpa outpa 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcna outna 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
 vinjpa s1pa n1pa dc 0 ac 1
 vinjna s1na n1na dc 0 ac 1
 
@@ -38,8 +38,8 @@ ccmb vcmb 0 10p
 ripb icm inpb 500
 rinb icm innb 500
 xb inpb innb outpb outnb vcmb t0 t1 t2 t3 t4 n1pb n1nb n1pb n1nb s2pb s2nb vdd vdd vdd vdd vdd 0 pb_lpf_open
-xcadcpb outpb 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
-xcadcnb outnb 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
+xcadcpb outpb 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcnb outnb 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
 vinjpb s2pb outpb dc 0 ac 1
 vinjnb s2nb outnb dc 0 ac 1
 

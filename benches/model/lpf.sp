@@ -34,8 +34,8 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
 
 .include $ROOT/benches/trim_search.inc
 
