@@ -26,9 +26,10 @@ rcma vcmr vcma 10k
 ccma vcma 0 10p
 ripa icm inpa 500
 rina icm inna 500
-xa inpa inna outpa outna vcma t0 t1 t2 t3 t4 n1pa n1na s1pa s1na outpa outna vdd vdd vdd vdd vdd 0 pb_lpf_open
-xcadcpa outpa 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcna outna 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xbiasa ib1a ib2a ib3a ib4a vdd 0 pb_bias
+xa inpa inna outpa outna vcma t0 t1 t2 t3 t4 n1pa n1na s1pa s1na outpa outna ib1a ib2a ib3a ib4a vdd vdd vdd vdd 0 pb_lpf_open
+xcadcpa outpa 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcna outna 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 vinjpa s1pa n1pa dc 0 ac 1
 vinjna s1na n1na dc 0 ac 1
 
@@ -37,9 +38,10 @@ rcmb vcmr vcmb 10k
 ccmb vcmb 0 10p
 ripb icm inpb 500
 rinb icm innb 500
-xb inpb innb outpb outnb vcmb t0 t1 t2 t3 t4 n1pb n1nb n1pb n1nb s2pb s2nb vdd vdd vdd vdd vdd 0 pb_lpf_open
-xcadcpb outpb 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcnb outnb 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xbiasb ib1b ib2b ib3b ib4b vdd 0 pb_bias
+xb inpb innb outpb outnb vcmb t0 t1 t2 t3 t4 n1pb n1nb n1pb n1nb s2pb s2nb ib1b ib2b ib3b ib4b vdd vdd vdd vdd 0 pb_lpf_open
+xcadcpb outpb 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcnb outnb 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 vinjpb s2pb outpb dc 0 ac 1
 vinjnb s2nb outnb dc 0 ac 1
 
@@ -48,7 +50,8 @@ rcmc vcmr vcmc 10k
 ccmc vcmc 0 10p
 ripc icm inpc 500
 rinc icm innc 500
-xc inpc innc outpc outnc vcmc t0 t1 t2 t3 t4 n1pc n1nc n1pc n1nc s2pc s2nc vdd vdd vdd vdd vdd 0 pb_lpf_open
+xbiasc ib1c ib2c ib3c ib4c vdd 0 pb_bias
+xc inpc innc outpc outnc vcmc t0 t1 t2 t3 t4 n1pc n1nc n1pc n1nc s2pc s2nc ib1c ib2c ib3c ib4c vdd vdd vdd vdd 0 pb_lpf_open
 vinjpc s2pc outpc dc 0 ac 1
 vinjnc s2nc outnc dc 0 ac 1
 

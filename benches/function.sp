@@ -39,20 +39,21 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 .include $ROOT/benches/trim_search.inc
 
 .control
 
-* power-up at the run's temperature and supply, 3 us to settle and a 2 us window
+* power-up at the run's temperature and supply, 1.5 us to settle and a 1 us window
+* The pins and the supply ramp from 0 V, so their sources are set again by parameter and reset.
 alterparam code=$best
 alterparam vdd=$runvdd
 reset
 option temp=$runtemp
 save outp outn sigp sign
-tran 0.5n 5u 0 0.5n uic
+tran 0.5n 2.5u 0 0.5n uic
 let vin = v(sigp) - v(sign)
 let vout = v(outp) - v(outn)
 linearize vin vout

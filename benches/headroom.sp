@@ -30,8 +30,8 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 * replica devices, written by benches/post/replica.py
 * A device is left out of the figure only when a comment line directly above it in its schematic
@@ -43,10 +43,10 @@ set num_threads=1
 
 * power-up transient, because a failed operating point would pass silently as a transient one
 save $replica_nets
-tran 1n 5u 0 10n uic
+tran 1n 2u 0 50n uic
 
 * filter nets at the end of the transient onto the replica sources
-echo "* net voltages at 5 us" > headroom_nets.dat
+echo "* net voltages at 2 us" > headroom_nets.dat
 let index = 0
 foreach net $replica_nets
   let index = index + 1

@@ -34,18 +34,16 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 .include $ROOT/benches/trim_search.inc
 
 .control
 
 * differential output noise at the run's temperature and supply
-alterparam code=$best
-alterparam vdd=$runvdd
-reset
-option temp=$runtemp
+* The search's save list would leave the noise analysis no vector to write, so it is cleared.
+save all
 noise v(outp,outn) vsigp dec 20 10k 100meg
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms

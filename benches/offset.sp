@@ -22,7 +22,13 @@ pleatbiquad output offset and folding-branch currents, inputs shorted at 0.9 V, 
 * Measure fixed_ratio again after any change to these mirrors.
 .param fixed_ratio=16.95
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn vdd1 vdd2 vdd3 vdd4 vdd 0 pb_lpf_open
+* the filter with a 0 V source in each cell's reference line, which reads that cell's ib
+xbias ib1 ib2 ib3 ib4 vdd 0 pb_bias
+vib1 ib1 ibc1 0
+vib2 ib2 ibc2 0
+vib3 ib3 ibc3 0
+vib4 ib4 ibc4 0
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn ibc1 ibc2 ibc3 ibc4 vdd1 vdd2 vdd3 vdd4 0 pb_lpf_open
 
 * supply, 100 ns ramp, one 0 V source per cell
 vdd vdd 0 pwl(0 0 100n {vdd})
@@ -51,8 +57,8 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 * fixed ratio, read back in control
 bratio ratio_probe 0 v={fixed_ratio}
@@ -61,29 +67,26 @@ bratio ratio_probe 0 v={fixed_ratio}
 set num_threads=1
 
 * A transient from power-up, because a failed operating point would pass silently as a transient one.
-* Each cell's reference is read at pb_bias's output cascode, a schematic cell in every run.
-save outp outn ratio_probe vdd1#branch vdd2#branch vdd3#branch vdd4#branch
-foreach cell 1 2 3 4
-  save @m.xdut.xbias.xmpcout{$cell}.msky130_fd_pr__pfet_01v8_lvt[id]
-end
-tran 1n 5u 0 10n uic
+save outp outn ratio_probe vdd1#branch vdd2#branch vdd3#branch vdd4#branch vib1#branch vib2#branch vib3#branch vib4#branch
+* The offset settles within 1 us of the 100 ns ramp and the supply currents within 0.1%. Steps
+* of up to 50 ns are left to the truncation error control.
+tran 1n 2u 0 50n uic
 
 * averages over the last 0.5 us
+* Source currents ring from step to step under the trapezoidal rule, which the average removes.
 * Each value is unlet after use. A failed measure then stops the run rather than repeat the previous value.
 let vdiff = v(outp) - v(outn)
-meas tran vos avg vdiff from=4.5u to=5u > /dev/null
+meas tran vos avg vdiff from=1.5u to=2u > /dev/null
 echo "vos $&vos" > offset.dat
-meas tran ratio avg v(ratio_probe) from=4.5u to=5u > /dev/null
+meas tran ratio avg v(ratio_probe) from=1.5u to=2u > /dev/null
 echo "ratio $&ratio" >> offset.dat
 foreach cell 1 2 3 4
-  meas tran supply avg i(vdd{$cell}) from=4.5u to=5u > /dev/null
+  meas tran supply avg i(vdd{$cell}) from=1.5u to=2u > /dev/null
   echo "supply $&supply" >> offset.dat
   unlet supply
-  let reference = abs(@m.xdut.xbias.xmpcout{$cell}.msky130_fd_pr__pfet_01v8_lvt[id])
-  meas tran ib avg reference from=4.5u to=5u > /dev/null
+  meas tran ib avg i(vib{$cell}) from=1.5u to=2u > /dev/null
   echo "reference $&ib" >> offset.dat
   unlet ib
-  unlet reference
 end
 .endc
 

@@ -30,17 +30,18 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 .control
 set num_threads=1
 
 * idle from power-up, averaged over the last 1 us
+* The supply current is within 0.1% of its final value 1.5 us after the ramp.
 save vdd vdd#branch
-tran 1n 5u 0 10n uic
+tran 1n 2.5u 0 50n uic
 let supply_mw = -1e3*v(vdd)*i(vdd)
-meas tran p_mw avg supply_mw from=4u to=5u
+meas tran p_mw avg supply_mw from=1.5u to=2.5u
 .endc
 
 .end

@@ -31,25 +31,27 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
-* ramp and 40 us after it, from all nodes at 0 V
-.tran 10n {ramp+40u} uic
+* ramp and 32 us after it, from all nodes at 0 V
+* The settled rules hold each sample against the supply current 20 us later, so 32 us judges a
+* settling time of up to 12 us. Steps of up to 50 ns are left to the truncation error control.
+.tran 10n {ramp+32u} 0 50n uic
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-save xdut.n1p xdut.n1n outp outn vcm xdut.xopen.ib1 xdut.xopen.ib2 xdut.xopen.ib3 xdut.xopen.ib4 vdd#branch
+save xdut.n1p xdut.n1n outp outn vcm xdut.ib1 xdut.ib2 xdut.ib3 xdut.ib4 vdd#branch
 run
 let cm1 = (v(xdut.n1p) + v(xdut.n1n))/2
 let cm2 = (v(outp) + v(outn))/2
-let b1 = v(xdut.xopen.ib1)
-let b2 = v(xdut.xopen.ib2)
-let b3 = v(xdut.xopen.ib3)
-let b4 = v(xdut.xopen.ib4)
+let b1 = v(xdut.ib1)
+let b2 = v(xdut.ib2)
+let b3 = v(xdut.ib3)
+let b4 = v(xdut.ib4)
 let idd = -i(vdd)
 linearize cm1 cm2 vcm b1 b2 b3 b4 idd
 wrdata startup.dat cm1 cm2 vcm b1 b2 b3 b4 idd

@@ -34,8 +34,8 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 .include $ROOT/benches/trim_search.inc
 
@@ -43,17 +43,12 @@ xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
 echo "code $best" > tune.par
 
 * response at the run's temperature and supply
-alterparam code=$best
-alterparam vdd=$runvdd
-reset
-option temp=$runtemp
 save outp outn sigp sign
 ac dec 40 10k 100meg
 let h = (v(outp)-v(outn))/(v(sigp)-v(sign))
 wrdata tune_run.dat h
 
 * response at 27 C, same supply
-reset
 option temp=27
 save outp outn sigp sign
 ac dec 40 10k 100meg

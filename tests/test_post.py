@@ -127,7 +127,7 @@ def test_function_missing_inputs(tmp_path):
 
 
 def test_function_short_record(tmp_path):
-    time = np.arange(0, 1.5e-6, 1e-9)
+    time = np.arange(0, 0.8e-6, 1e-9)
     benchdata.write_wrdata(tmp_path / "function.dat", "time", time,
                            {"vin": np.sin(2 * np.pi * 1e6 * time), "vout": np.sin(2 * np.pi * 1e6 * time)})
     fails("function", tmp_path, "record starts")
@@ -136,7 +136,7 @@ def test_function_short_record(tmp_path):
 # hd3
 
 def write_hd3(folder, amplitude, hd3_db, cm=0.9, node1_cm=0.9, columns=("vout", "vocm", "n1cm")):
-    time = np.arange(0, 4e-6 + 1e-13, 0.5e-9)
+    time = np.arange(0, 2e-6 + 1e-13, 0.5e-9)
     omega = 2 * np.pi * 2e6
     vout = amplitude * np.sin(omega * time) + amplitude * 10 ** (hd3_db / 20) * np.cos(3 * omega * time + 1.0)
     vocm = cm + 0.004 * np.cos(2 * omega * time)
@@ -164,13 +164,13 @@ def test_hd3_node1_apart_from_output(tmp_path):
 
 
 def test_hd3_node1_window(tmp_path):
-    # node 1 settles from 0.7 V; only the last 2 us count
+    # node 1 settles from 0.7 V; only the last 1 us counts
     write_hd3(tmp_path, 0.15, -45)
-    time = np.arange(0, 4e-6 + 1e-13, 0.5e-9)
+    time = np.arange(0, 2e-6 + 1e-13, 0.5e-9)
     omega = 2 * np.pi * 2e6
     benchdata.write_wrdata(tmp_path / "hd3.dat", "time", time, {
         "vout": 0.15 * np.sin(omega * time), "vocm": np.full(len(time), 0.9),
-        "n1cm": np.where(time < 2e-6, 0.7, 0.895)})
+        "n1cm": np.where(time < 1e-6, 0.7, 0.895)})
     values, _ = figures("hd3", tmp_path)
     assert values["n1_cm_v"] == pytest.approx(0.895, abs=1e-4)
 

@@ -20,14 +20,10 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# deck's own analysis after the search
+# deck's own analysis after the search, which leaves the filter at the run's conditions
 RUN_CONDITIONS = """.control
 echo "runtemp = $runtemp"
 echo "runvdd = $runvdd"
-alterparam code=$best
-alterparam vdd=$runvdd
-reset
-option temp=$runtemp
 save outp outn sigp sign
 ac dec 40 10k 100meg
 let gain = db((v(outp)-v(outn))/(v(sigp)-v(sign)))
@@ -121,6 +117,31 @@ def test_known_code(tmp_path, f0, last, expected):
     for code, value in trials(log):
         assert value == pytest.approx(cutoff(f0, code), rel=1e-3)
 
+    # the guess and its bracket, none measured twice
+    codes = [code for code, value in trials(log)]
+    assert len(codes) <= 4 and len(set(codes)) == len(codes)
+    candidates = {0, 1} if last is None else {last, min(last + 1, 31)}
+    assert candidates <= set(codes)
+
+
+@pytest.mark.parametrize("step", [0.03, 0.015])
+def test_guess_off_the_step_walks_to_the_bracket(tmp_path, step):
+    # The guess assumes a 2.18% step, so a filter with another step starts codes away from its
+    # bracket and must still end on the bisection's code.
+    f0 = 12.65e6
+    table = [f0 / (1 + code * step) for code in CODES]
+    last = max(code for code in CODES if table[code] >= TARGET)
+    expected = min((last, last + 1), key=lambda code: abs(table[code] - TARGET))
+
+    log = run_deck(tmp_path, "ideal_biquad.sp", params={"f0": f0, "step": step})
+
+    assert found_code(log) == expected
+    codes = [code for code, value in trials(log)]
+    assert {last, last + 1} <= set(codes)
+    assert len(set(codes)) == len(codes)
+    for code, value in trials(log):
+        assert value == pytest.approx(table[code], rel=1e-3)
+
 
 # run conditions
 
@@ -155,11 +176,11 @@ def test_search_at_typical_conditions(tmp_path, temp, vdd):
 def test_flat_response_keeps_every_bit(tmp_path):
     log = run_deck(tmp_path, "flat_response.sp")
 
-    # The search reads a response that never falls 3 dB as a cutoff above the sweep, keeps every
-    # bit and returns 31 with no error of its own. Only the failed measures and the 1e12 Hz
-    # cutoffs in the log set it apart from a filter that really needs code 31, so the bench's own
-    # cutoff figure must catch it.
+    # The search reads a response that never falls 3 dB as a cutoff above the sweep, guesses the
+    # top code from it and returns 31 with no error of its own. Only the failed measures and the
+    # 1e12 Hz cutoffs in the log set it apart from a filter that really needs code 31, so the
+    # bench's own cutoff figure must catch it.
     assert found_code(log) == 31
-    assert [code for code, value in trials(log)] == [16, 24, 28, 30, 31]
+    assert [code for code, value in trials(log)] == [13, 31]
     assert all(value == 1e12 for code, value in trials(log))
-    assert len(re.findall(r"(?m)^\s*meas ac cutoff .* failed!", log)) == 7
+    assert len(re.findall(r"(?m)^\s*meas ac cutoff .* failed!", log)) == 2

@@ -3,7 +3,7 @@
 import pbmeas as meas
 
 TONES_MHZ = (1, 10, 30)
-WINDOW = 2e-6
+WINDOW = 1e-6
 
 
 def measure():

@@ -3,7 +3,7 @@
 import pbmeas as meas
 
 FUNDAMENTAL = 2e6
-WINDOW = 2e-6
+WINDOW = 1e-6
 
 
 def measure():
