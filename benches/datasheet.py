@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import matplotlib
@@ -46,7 +47,8 @@ MODEL_CORNERS = ROOT / "models" / "corners"
 
 # model values as the datasheet prints them: name, label, scale
 MODEL_VALUES = (
-    ("g", "G (uS)", 1e6), ("tau", "tau (ps)", 1e12), ("imax", "I_max (uA)", 1e6),
+    ("g", "G (uS)", 1e6), ("tau", "tau (ps)", 1e12), ("plateau", "Current plateau I_p (uA)", 1e6),
+    ("cubic", "Cubic term c_3", 1.0), ("quintic", "Quintic term c_5", 1.0),
     ("go", "g_o per side (uS)", 1e6), ("co", "C_o per side (fF)", 1e15), ("ci", "C_i per side (fF)", 1e15),
     ("k", "K (uS)", 1e6), ("c0_n1", "C_0 node 1 (pF)", 1e12), ("cu_n1", "C_u node 1 (fF)", 1e15),
     ("ron_n1", "R_on node 1 (Ohm)", 1.0), ("c0_n2", "C_0 node 2 (pF)", 1e12),
@@ -55,15 +57,20 @@ MODEL_VALUES = (
 )
 PLOT_LIMIT_BYTES = 150_000
 
-# model tone records as in the hd3 bench: 2 us to settle, a 2 us window, 0.25 ns steps, reltol 1e-4
+# model tone records as in the hd3 bench: 1 us to settle, a 1 us window, 1 ns steps, reltol 1e-4
 TONE_HZ = 2e6
 TONE_VPP = 0.3
-SETTLE = 2e-6
-WINDOW = 2e-6
-STEP = 0.25e-9
+SETTLE = 1e-6
+WINDOW = 1e-6
+STEP = 1e-9
 AMPLITUDES_VPP = tuple(round(0.1 + 0.05 * index, 3) for index in range(11))
 FREQUENCIES_HZ = (1e6, 2e6, 3e6, 4e6, 5e6)
 AMPLITUDE_TOLERANCE = 0.1
+
+# transistor points beside the model's HD3 against amplitude, from the hd3 bench at its largest amplitude
+LARGE_VPP = 0.6
+LARGE_AT = "outpp=600m"
+LARGE_RUN = WORK / "hd3_600mvpp"
 
 # cross-checks between the script's own readings and what the benches printed
 MODEL_FC_TOLERANCE = 5e-4
@@ -485,6 +492,7 @@ def read_benches(runs, corner, conditions, rows):
     """Every figure of one corner that its bench runs hold."""
     figures = {"name": corner, "model_folder": runs.folder("model", corner)}
     figures["model_values"] = read_model_values(runs.file("model", corner, "model_params.spice"))
+    figures["curve_err_pct"] = runs.figure("model", corner, "curve_err_pct", "command.log")
 
     # trim codes of the benches that search
     figures["code"] = read_code(runs.file("model", corner, "lpf_code.txt"))
@@ -580,8 +588,55 @@ def add_model_records(figures, work, osdi=OSDI):
     figures["model_amplitude"] = tones[:len(AMPLITUDES_VPP)]
     figures["model_frequency"] = [tones[points.index((freq_hz, TONE_VPP))] for freq_hz in FREQUENCIES_HZ]
     figures["model_hd3"] = tones[points.index((TONE_HZ, TONE_VPP))][0]
+    figures["model_large_hd3"] = tones[points.index((TONE_HZ, LARGE_VPP))][0]
     figures["amplitude_error"] = max(abs(measured / vpp - 1) for (_, vpp), (_, measured) in zip(points, tones))
     return figures
+
+
+# transistor points at 600 mVpp
+
+def large_signal_command(folder):
+    return ["signoff", "sim", CONFIG, "hd3", "--corner", ",".join(CORNERS), "--at", LARGE_AT,
+            "--out", str(folder)]
+
+
+def run_large_signal(folder=LARGE_RUN):
+    """The hd3 bench at 600 mVpp at every corner, by signoff sim into its own folder."""
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log = folder.parent / f"{folder.name}.log"
+    with open(log, "w") as handle:
+        try:
+            done = subprocess.run(large_signal_command(folder), cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
+        except OSError as error:
+            raise DatasheetError(f"signoff sim of the hd3 bench at {LARGE_AT} does not start: {error}") from None
+    # signoff sim exits with 1 when a row is missed, as the hd3 rows are at this amplitude, so only a
+    # larger code fails here; a run that gave no figure fails when its figures are read.
+    if done.returncode not in (0, 1):
+        raise DatasheetError(f"signoff sim of the hd3 bench at {LARGE_AT} exits with {done.returncode}, see {log}")
+    return folder
+
+
+def read_large_signal(folder, corner, code, source):
+    """HD3 of the transistor filter at 600 mVpp at one corner, from a signoff sim run of the hd3 bench."""
+    where = folder / "spec" / "hd3" / f"{corner}_{LARGE_AT.replace('=', '_')}"
+    if not where.is_dir():
+        raise DatasheetError(f"no run folder {where} for the transistor point at {LARGE_AT}")
+    for name in ("post.log", "run.log"):
+        if not (where / name).is_file():
+            raise DatasheetError(f"{where / name} is missing")
+    level = printed_figure(where / "post.log", "hd3_dbc")
+    vpp = printed_figure(where / "post.log", "out_vpp")
+    if abs(vpp / LARGE_VPP - 1) > AMPLITUDE_TOLERANCE:
+        raise DatasheetError(f"{where}: the hd3 bench gave {vpp * 1e3:.4g} mVpp where {LARGE_VPP * 1e3:g} mVpp "
+                             f"was wanted")
+    run_code = printed_figure(where / "run.log", "code")
+    if run_code != code:
+        raise DatasheetError(f"{where}: trim code {number_text(run_code)} against {code} in the sign-off run at "
+                             f"{corner}, so the runs come from different netlists")
+    found = cell_sources(where / "cells.spice").get("pb_gm")
+    if found != source:
+        raise DatasheetError(f"{where}: pb_gm is {found or 'missing'} there and {source} in the sign-off run")
+    return {"hd3": level, "vpp": vpp, "folder": where}
 
 
 # plots
@@ -693,9 +748,16 @@ def plot_hd3(corners, source, run_name, path, against):
                   markersize=4, label=f"{corner['name']} model")
         axes.plot([point], [corner["hd3"]], color=colour, linestyle="none", marker="o", markersize=6,
                   label=f"{corner['name']} {source}")
+        if against == "amplitude":
+            axes.plot([1e3 * LARGE_VPP], [corner["large"]["hd3"]], color=colour, linestyle="none", marker="s",
+                      markersize=6, markerfacecolor="none",
+                      label=f"{corner['name']} {source}, {1e3 * LARGE_VPP:g} mVpp run")
     axes.set_xlabel(label, fontsize=8)
     axes.set_ylabel("HD3 (dBc)", fontsize=8)
-    axes.legend(fontsize=7, ncol=2)
+    if against == "amplitude":
+        axes.legend(fontsize=6, ncol=3, loc="lower right")
+    else:
+        axes.legend(fontsize=7, ncol=2)
     return save_plot(figure, path)
 
 
@@ -735,7 +797,9 @@ def netlist_text(cells):
     parts = []
     if extracted:
         drawn = " (drawn with its pb_cmfb in one flat cell)" if "pb_gm" in extracted and "pb_cmfb" not in cells else ""
-        parts.append(f"{' and '.join(extracted)}{drawn} extracted by Magic from its layout with the wiring "
+        names = ", ".join(extracted[:-1]) + " and " + extracted[-1] if len(extracted) > 1 else extracted[0]
+        layouts = "their layouts" if len(extracted) > 1 else "its layout"
+        parts.append(f"{names}{drawn} extracted by Magic from {layouts} with the wiring "
                      f"capacitance and no wire resistance")
     if schematic:
         loads = " with estimated wire loads" if extracted else ""
@@ -744,7 +808,18 @@ def netlist_text(cells):
     return ", and ".join(parts)
 
 
-def write_markdown(path, corners, conditions, rows, run_name, cells, reports, folder_count, plots):
+def large_signal_text(large, source):
+    """Which run gave the transistor points at 600 mVpp, in words."""
+    folder = pathlib.Path(large["folder"]).resolve()
+    shown = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
+    command = " ".join(large_signal_command(shown)[:-2])
+    made = ("which this script ran when it wrote the datasheet, on the working tree of that moment"
+            if large["made"] else "a run given to this script")
+    return (f"The transistor points at {1e3 * LARGE_VPP:g} mVpp come from `{command}` in {shown}, {made}, on the "
+            f"{source} pb_gm. Its trim codes match the sign-off run's at every corner.")
+
+
+def write_markdown(path, corners, conditions, rows, run_name, cells, reports, folder_count, plots, large):
     names = [corner["name"] for corner in corners]
     source = cells["pb_gm"]
     measured = source.capitalize()
@@ -861,14 +936,28 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
     text.append("HD3 is the third harmonic of a tone against the tone at the differential output, with the input "
                 "amplitude set from the small-signal gain so the output has the wanted peak-to-peak amplitude. "
                 "The specification's point is 300 mVpp at 2 MHz, which the hd3 bench measures on the transistors. "
-                "The sweeps come from the model, whose cells limit their current by a tanh. The model's output "
-                f"amplitude came within {100 * max(c['amplitude_error'] for c in corners):.1f}% of the wanted "
-                "amplitude at every point.")
+                "The sweeps come from the model. The model's output amplitude came within "
+                f"{100 * max(c['amplitude_error'] for c in corners):.1f}% of the wanted amplitude at every point.")
+    text.append(f"Each model cell follows the cell's DC curve up to its current plateau. The curvature is fitted "
+                f"below three quarters of the plateau, which holds the cells at 300 mVpp, and the whole curve, "
+                f"knee included, follows the cell's within {max(c['curve_err_pct'] for c in corners):.2g}% of the "
+                f"plateau at every corner. At {1e3 * LARGE_VPP:g} mVpp, the top of the amplitude sweep, the cells run into that "
+                f"knee, so the hd3 bench was run there too. The model's curves are meant to hold up to "
+                f"{1e3 * LARGE_VPP:g} mVpp. Above it the cells clip, and the model has not been compared with the "
+                f"transistors there.")
     text.append(table(["Figure"] + names, [
         corner_row(corners, f"HD3 at 300 mVpp, 2 MHz, {source} (dBc)", lambda c: f"{c['hd3']:.1f}"),
         corner_row(corners, "HD3 at 300 mVpp, 2 MHz, model (dBc)", lambda c: f"{c['model_hd3']:.1f}"),
     ]))
     text.append(caption(f"{measured} and model as marked", run_name))
+    text.append(large_signal_text(large, source))
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, f"HD3 at {1e3 * LARGE_VPP:g} mVpp, 2 MHz, {source} (dBc)",
+                   lambda c: f"{c['large']['hd3']:.1f}"),
+        corner_row(corners, f"HD3 at {1e3 * LARGE_VPP:g} mVpp, 2 MHz, model (dBc)",
+                   lambda c: f"{c['model_large_hd3']:.1f}"),
+    ]))
+    text.append(f"*{measured} from the hd3 bench's run named above, model with the values of run \"{run_name}\".*")
     text.append(figure(plots["hd3_amplitude"], "HD3 against amplitude"))
     text.append(table(["Output (mVpp)"] + names,
                       [[f"{1e3 * amplitude:g}"] + [f"{corner['model_amplitude'][index][0]:.1f}" for corner in corners]
@@ -893,7 +982,7 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
     text.append(caption(measured, run_name))
 
     text.append("## Output common mode and power")
-    text.append("The common mode is averaged over the last 2 us of the hd3 bench's 2 MHz tone at 300 mVpp. The "
+    text.append("The common mode is averaged over the last 1 us of the hd3 bench's 2 MHz tone at 300 mVpp. The "
                 "supply power is the idle power of the whole filter with its bias.")
     text.append(table(["Figure"] + names, [
         corner_row(corners, "Output common mode (V)", lambda c: f"{c['output_cm']:.3f}"),
@@ -906,12 +995,16 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
     text.append("## Model values")
     text.append("The model bench takes these values of pb_lpf_model from the transistor cells at each corner, "
                 "with pb_gm extracted and biased by pb_bias. models/corners/ holds them as .param lines for "
-                "a deck that uses the model. tau is signed, and the fixed pole f_p is 1 GHz. I_max fits the "
-                "curvature of the cell's DC curve below three quarters of its plateau, so the model is not "
-                "meant for overload.")
+                "a deck that uses the model. tau is signed, and the fixed pole f_p is 1 GHz. Each cell's current "
+                "is I_p tanh(u (1 + c_3 u^2 + c_5 u^4)) with u = G y / I_p, where I_p is the cell's current "
+                "plateau and the cubic and quintic terms c_3 and c_5 are fitted to the cell's DC curve below "
+                "three quarters of the plateau. The last row is the largest departure of that curve from the "
+                "cell's over the whole DC sweep.")
     text.append(table(["Value"] + names, [
         corner_row(corners, label, lambda c, name=name, scale=scale: f"{c['model_values'][name] * scale:.4g}")
-        for name, label, scale in MODEL_VALUES]))
+        for name, label, scale in MODEL_VALUES] + [
+        corner_row(corners, "Departure of the curve from the cell's (% of the plateau)",
+                   lambda c: f"{c['curve_err_pct']:.2f}")]))
     text.append(caption("Model bench, characterised on the extracted pb_gm", run_name))
 
     text.append("## Layout of pb_gm")
@@ -934,6 +1027,9 @@ def arguments(argv):
     parser.add_argument("--name", required=True, help="name of the run, printed beside every figure")
     parser.add_argument("--doc", default=str(DOC), help="markdown to write; the plots go in the folder of its name")
     parser.add_argument("--work", default=str(WORK), help="folder for the model's ngspice runs")
+    parser.add_argument("--large-signal",
+                        help=f"signoff sim run of the hd3 bench at {LARGE_AT} at every corner; without it the "
+                             f"script makes that run itself in {LARGE_RUN.relative_to(ROOT)}")
     args = parser.parse_args(argv)
     if not args.name.strip():
         parser.error("the run name is empty (make datasheet RUN_NAME=...)")
@@ -949,6 +1045,13 @@ def main(argv=None):
         corners = [read_benches(runs, name, conditions[name], rows) for name in CORNERS]
         cells = runs.cells()
         source = cells["pb_gm"]
+        if args.large_signal:
+            large_folder, large_made = pathlib.Path(args.large_signal), False
+        else:
+            large_folder, large_made = run_large_signal(), True
+        for corner in corners:
+            corner["large"] = read_large_signal(large_folder, corner["name"], corner["code"], source)
+        large = {"folder": large_folder, "made": large_made}
         for corner in corners:
             add_model_records(corner, pathlib.Path(args.work) / corner["name"])
 
@@ -967,7 +1070,7 @@ def main(argv=None):
             "hd3_amplitude": plot_hd3(corners, source, name, plots_folder / "hd3_amplitude.png", "amplitude"),
             "hd3_frequency": plot_hd3(corners, source, name, plots_folder / "hd3_frequency.png", "frequency"),
         }
-        write_markdown(doc, corners, conditions, rows, name, cells, reports, len(runs.folders), plots)
+        write_markdown(doc, corners, conditions, rows, name, cells, reports, len(runs.folders), plots, large)
         for corner in corners:
             write_model_corner(corner, name)
     except (DatasheetError, meas.MeasureError) as error:
@@ -975,8 +1078,9 @@ def main(argv=None):
         return 1
 
     for corner in corners:
-        print(f"{corner['name']}: code {corner['code']}, HD3 at 300 mVpp 2 MHz {source} {corner['hd3']:.2f} dBc, "
-              f"model {corner['model_hd3']:.2f} dBc")
+        print(f"{corner['name']}: code {corner['code']}, HD3 at 2 MHz, 300 mVpp {source} {corner['hd3']:.2f} dBc, "
+              f"model {corner['model_hd3']:.2f} dBc; 600 mVpp {source} {corner['large']['hd3']:.2f} dBc, "
+              f"model {corner['model_large_hd3']:.2f} dBc")
     print(f"datasheet: wrote {args.doc}")
     return 0
 

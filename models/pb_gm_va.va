@@ -1,4 +1,5 @@
-// pb_gm_va: behavioural pb_gm, linear gm with a signed zero, a far pole and tanh limiting
+// pb_gm_va: behavioural pb_gm, linear gm with a signed zero, a far pole and a tanh curve to the
+// cell's current plateau
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -11,13 +12,15 @@ module pb_gm_va(inp, inn, outp, outn, sp, sn, vcm, vdd, vss);
     (* type="instance" *) parameter real g = 350e-6 from (0:inf);
     (* type="instance" *) parameter real tau = 0.0;
     (* type="instance" *) parameter real fp = 1e9 from (0:inf);
-    (* type="instance" *) parameter real imax = 100e-6 from (0:inf);
+    (* type="instance" *) parameter real plateau = 100e-6 from (0:inf);
+    (* type="instance" *) parameter real cubic = 0.0 from [0:inf);
+    (* type="instance" *) parameter real quintic = 0.0 from [0:inf);
     (* type="instance" *) parameter real go = 0.0 from [0:inf);
     (* type="instance" *) parameter real co = 0.0 from [0:inf);
     (* type="instance" *) parameter real ci = 0.0 from [0:inf);
     (* type="instance" *) parameter real k = 0.0 from [0:inf);
 
-    real vd, y, id, vcmsense;
+    real vd, y, u, id, vcmsense;
 
     analog begin
         vd = V(inp) - V(inn);
@@ -28,7 +31,10 @@ module pb_gm_va(inp, inn, outp, outn, sp, sn, vcm, vdd, vss);
         I(z) <+ V(z) + ddt(V(z)) / (2 * `M_PI * fp) - vd;
         y = 2 * `M_PI * fp * tau * vd + (1 - 2 * `M_PI * fp * tau) * V(z);
 
-        id = imax * tanh(g * y / imax);
+        // The current reaches the plateau exactly. cubic and quintic shape the knee, and both are
+        // kept non-negative so the curve never folds back.
+        u = g * y / plateau;
+        id = plateau * tanh(u * (1 + u * u * (cubic + quintic * u * u)));
         vcmsense = (V(sp) + V(sn)) / 2;
 
         // output currents return through vss

@@ -6,19 +6,23 @@
 * constants of pb_capbank. Each corner's values come from its characterisation. Node 2 holds no ADC
 * load, so a testbench adds its own.
 .subckt pb_lpf_model inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
-+ g=350u tau=0 fp=1e9 imax=100u go=0 co=50f ci=20f k=600u
++ g=350u tau=0 fp=1e9 plateau=100u cubic=0 quintic=0 go=0 co=50f ci=20f k=600u
 + c0_n1=11.7356p cu_n1=300f ron_n1=190 c0_n2=5.7878p cu_n2=150f ron_n2=393 idd=3m
 
 .model gm pb_gm_va
 .model bank pb_capbank_va
 
 * input and feedback cells into node 1
-ng1 inp inn n1p n1n n1p n1n vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
-ng2 outn outp n1p n1n n1p n1n vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+ng1 inp inn n1p n1n n1p n1n vcm vdd vss gm g={g} tau={tau} fp={fp} go={go} co={co} ci={ci} k={k}
++ plateau={plateau} cubic={cubic} quintic={quintic}
+ng2 outn outp n1p n1n n1p n1n vcm vdd vss gm g={g} tau={tau} fp={fp} go={go} co={co} ci={ci} k={k}
++ plateau={plateau} cubic={cubic} quintic={quintic}
 
 * second integrator and damping into node 2
-ng3 n1p n1n outp outn outp outn vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
-ng4 outn outp outp outn outp outn vcm vdd vss gm g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+ng3 n1p n1n outp outn outp outn vcm vdd vss gm g={g} tau={tau} fp={fp} go={go} co={co} ci={ci} k={k}
++ plateau={plateau} cubic={cubic} quintic={quintic}
+ng4 outn outp outp outn outp outn vcm vdd vss gm g={g} tau={tau} fp={fp} go={go} co={co} ci={ci} k={k}
++ plateau={plateau} cubic={cubic} quintic={quintic}
 
 * trim banks
 nc1 n1p n1n t0 t1 t2 t3 t4 vss bank c0={c0_n1} cu={cu_n1} ron={ron_n1}

@@ -54,7 +54,9 @@ MODEL_VALUES_TEXT = """* pb_lpf_model values at corner tt
 .param g=0.000365
 .param tau=1.5e-10
 .param fp=1e+09
-.param imax=0.000256
+.param plateau=0.000144
+.param cubic=0.25
+.param quintic=0.11
 .param go=3.6e-06
 .param co=1.12e-13
 .param ci=9.4e-14
@@ -112,7 +114,8 @@ def write_run(run, corner="tt", code=13, fc_hz=10e6, noise_density=20e-9, extrac
     bench_folder(run, "model", corner, {"lpf_code.txt": f"code {code}\n",
                                         "header.spice": f"* {corner}\n.temp 27\n.param vdd=1.8\n",
                                         "model_table.csv": "\n".join(table) + "\n",
-                                        "model_params.spice": MODEL_VALUES_TEXT})
+                                        "model_params.spice": MODEL_VALUES_TEXT,
+                                        "command.log": "fc_err_pct = 0.03\ncurve_err_pct = 0.29\n"})
 
     mean, sigma = np.mean(OFFSETS), np.std(OFFSETS, ddof=1)
     rows = [("cutoff", f"{corner} temp=27 vdd={vdd}", fc_hz / 1e6, "MHz") for vdd in ("1.71", "1.8", "1.89")]
@@ -200,6 +203,7 @@ def test_whole_corner_reads(tmp_path):
     assert figures["power"] == 4.8
     assert figures["model_error"] == (pytest.approx(0.1), 0)
     assert figures["step_pct"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["curve_err_pct"] == pytest.approx(0.29)
 
 
 def test_power_is_left_out_where_the_row_has_no_corner(tmp_path):
@@ -413,11 +417,96 @@ def test_model_deck_needs_the_bench_source(tmp_path, monkeypatch):
         datasheet.model_deck("tt", tmp_path, 13, [(2e6, 0.3)])
 
 
+# transistor points at 600 mVpp
+
+def write_large_run(folder, corner="tt", code=13, hd3="-28.36", vpp="0.5956", extracted=True):
+    where = folder / "spec" / "hd3" / f"{corner}_outpp_600m"
+    where.mkdir(parents=True)
+    (where / "post.log").write_text(f"hd3_dbc = {hd3}\nout_cm_v = 0.8945\nn1_cm_v = 0.8943\nout_vpp = {vpp}\n")
+    (where / "run.log").write_text(f"code = {code}\n")
+    (where / "cells.spice").write_text(EXTRACTED_CELLS if extracted else SCHEMATIC_CELLS)
+    return folder
+
+
+def test_large_signal_point_reads(tmp_path):
+    folder = write_large_run(tmp_path / "large", corner="ss_cold", code=0)
+    point = datasheet.read_large_signal(folder, "ss_cold", 0, "extracted")
+    assert point["hd3"] == pytest.approx(-28.36)
+    assert point["vpp"] == pytest.approx(0.5956)
+    assert point["folder"].name == "ss_cold_outpp_600m"
+
+
+def test_large_signal_point_of_another_corner_is_not_read(tmp_path):
+    folder = write_large_run(tmp_path / "large", corner="tt")
+    with pytest.raises(DatasheetError, match="no run folder .*ss_cold_outpp_600m"):
+        datasheet.read_large_signal(folder, "ss_cold", 13, "extracted")
+
+
+def test_large_signal_point_without_its_figure_fails(tmp_path):
+    folder = write_large_run(tmp_path / "large", hd3="nan")
+    with pytest.raises(DatasheetError, match="hd3_dbc: value nan"):
+        datasheet.read_large_signal(folder, "tt", 13, "extracted")
+    (folder / "spec" / "hd3" / "tt_outpp_600m" / "post.log").write_text("out_vpp = 0.6\n")
+    with pytest.raises(DatasheetError, match="prints no hd3_dbc"):
+        datasheet.read_large_signal(folder, "tt", 13, "extracted")
+
+
+def test_large_signal_point_at_the_default_amplitude_fails(tmp_path):
+    folder = write_large_run(tmp_path / "large", vpp="0.2999")
+    with pytest.raises(DatasheetError, match="299.9 mVpp where 600 mVpp"):
+        datasheet.read_large_signal(folder, "tt", 13, "extracted")
+
+
+def test_large_signal_point_of_another_netlist_fails(tmp_path):
+    folder = write_large_run(tmp_path / "large", code=12)
+    with pytest.raises(DatasheetError, match="trim code 12 against 13"):
+        datasheet.read_large_signal(folder, "tt", 13, "extracted")
+    folder = write_large_run(tmp_path / "schematic", extracted=False)
+    with pytest.raises(DatasheetError, match="pb_gm is schematic there and extracted"):
+        datasheet.read_large_signal(folder, "tt", 13, "extracted")
+
+
+def test_large_signal_run_that_fails_stops_the_datasheet(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "large_signal_command", lambda folder: ["sh", "-c", "exit 2"])
+    with pytest.raises(DatasheetError, match="exits with 2"):
+        datasheet.run_large_signal(tmp_path / "large")
+    monkeypatch.setattr(datasheet, "large_signal_command", lambda folder: [str(tmp_path / "nosignoff")])
+    with pytest.raises(DatasheetError, match="does not start"):
+        datasheet.run_large_signal(tmp_path / "large")
+
+
+def test_large_signal_run_with_missed_rows_is_read_on(tmp_path, monkeypatch):
+    # the hd3 rows miss at 600 mVpp, so signoff sim exits with 1 and the figures decide
+    monkeypatch.setattr(datasheet, "large_signal_command", lambda folder: ["sh", "-c", "exit 1"])
+    folder = datasheet.run_large_signal(tmp_path / "large")
+    with pytest.raises(DatasheetError, match="no run folder"):
+        datasheet.read_large_signal(folder, "tt", 13, "extracted")
+
+
+def test_large_signal_run_is_the_hd3_bench_at_600_mvpp_at_every_corner(tmp_path):
+    command = datasheet.large_signal_command(tmp_path / "large")
+    assert command[:4] == ["signoff", "sim", "signoff/lpf.toml", "hd3"]
+    assert command[command.index("--corner") + 1] == "tt,ss_cold,ff_hot"
+    assert command[command.index("--at") + 1] == "outpp=600m"
+    assert command[command.index("--out") + 1] == str(tmp_path / "large")
+
+
+def test_datasheet_without_its_large_signal_run_fails(tmp_path, monkeypatch, capsys):
+    run = write_run(tmp_path / "run")
+    monkeypatch.setattr(datasheet, "read_benches", lambda runs, name, conditions, rows: {"name": name, "code": 13})
+    monkeypatch.setattr(datasheet.Runs, "cells", lambda self: {"pb_gm": "extracted"})
+    doc = tmp_path / "datasheet.md"
+    argv = ["--run", str(run), "--name", "test", "--doc", str(doc), "--large-signal", str(tmp_path / "missing")]
+    assert datasheet.main(argv) == 1
+    assert "no run folder" in capsys.readouterr().err
+    assert not doc.exists()
+
+
 # model filter by ngspice, with an ideal capacitor for the kit's MIM
 
-MODEL_PARAMS = {"g": 365e-6, "tau": 0, "fp": 1e9, "imax": 250e-6, "go": 3.6e-6, "co": 110e-15, "ci": 95e-15,
-                "k": 760e-6, "c0_n1": 12.5e-12, "cu_n1": 277e-15, "ron_n1": 195, "c0_n2": 4.3e-12,
-                "cu_n2": 140e-15, "ron_n2": 400, "idd": 2.7e-3}
+MODEL_PARAMS = {"g": 365e-6, "tau": 0, "fp": 1e9, "plateau": 144e-6, "cubic": 0.25, "quintic": 0.11,
+                "go": 3.6e-6, "co": 110e-15, "ci": 95e-15, "k": 760e-6, "c0_n1": 12.5e-12, "cu_n1": 277e-15,
+                "ron_n1": 195, "c0_n2": 4.3e-12, "cu_n2": 140e-15, "ron_n2": 400, "idd": 2.7e-3}
 
 
 @pytest.fixture(scope="module")
@@ -451,7 +540,7 @@ def test_model_tone_has_the_wanted_amplitude(libraries, tmp_path):
 
 def test_model_without_limiting_has_no_third_harmonic(libraries, tmp_path):
     tool("ngspice")
-    folder = model_folder(tmp_path / "model", imax=1.0)
+    folder = model_folder(tmp_path / "model", plateau=1.0, cubic=0, quintic=0)
     _, _, [(level, vpp)] = datasheet.run_model("tt", folder, 13, [(2e6, 0.3)], tmp_path / "work", libraries)
     assert vpp == pytest.approx(0.3, rel=0.001)
     assert level < -90

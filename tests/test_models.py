@@ -123,15 +123,31 @@ def test_output_conductance_common_mode_hold_and_capacitance(libraries, tmp_path
         assert relative(values[name].imag / omega, p["co"]) < 1e-3, name
 
 
-def test_current_limit_and_small_signal_slope(libraries, tmp_path):
+def model_current(p, vd):
+    u = p["g"] * vd / p["plateau"]
+    return p["plateau"] * math.tanh(u * (1 + u * u * (p["cubic"] + p["quintic"] * u * u)))
+
+
+def test_current_curve_plateau_and_small_signal_slope(libraries, tmp_path):
     p = deck_params("model_gm_dc.sp")
     values = run_deck("model_gm_dc.sp", libraries, tmp_path)
 
-    assert relative(values["ihigh"], p["imax"]) < 5e-3
-    assert relative(values["ilow"], -p["imax"]) < 5e-3
+    assert relative(values["ihigh"], p["plateau"]) < 1e-6
+    assert relative(values["ilow"], -p["plateau"]) < 1e-6
     assert relative(values["slope"], p["g"]) < 1e-3
     assert values["icommon"] < 1e-12
     assert values["isupply"] == 0
+
+
+def test_current_curve_follows_both_terms(libraries, tmp_path):
+    p = deck_params("model_gm_dc.sp")
+    values = run_deck("model_gm_dc.sp", libraries, tmp_path)
+
+    # the two terms swapped move both points by more than 1%
+    for name, vd in (("imid", 0.1), ("iknee", 0.15)):
+        assert relative(values[name], model_current(p, vd)) < 1e-4, name
+        swapped = dict(p, cubic=p["quintic"], quintic=p["cubic"])
+        assert relative(model_current(swapped, vd), model_current(p, vd)) > 0.01, name
 
 
 def test_broken_source_does_not_compile(tmp_path):

@@ -34,19 +34,20 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 .include $ROOT/benches/trim_search.inc
 
 .control
 echo "code $best" > lpf_code.txt
 
-alterparam vdd=$runvdd
+* the trim search leaves the run's own temperature and supply; codes are set with alter
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  alterparam code=$code
-  reset
-  option temp=$runtemp
+  foreach pin 0 1 2 3 4
+    let level = (floor($code / 2^$pin) % 2) * $runvdd
+    alter vt{$pin} dc = $&level
+  end
   save outp outn sigp sign
   ac dec 100 10k 100meg
   let h = (v(outp)-v(outn))/(v(sigp)-v(sign))

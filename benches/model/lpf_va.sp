@@ -7,7 +7,7 @@
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
 
 xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf_model
-+ g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
++ g={g} tau={tau} fp={fp} go={go} co={co} ci={ci} k={k} plateau={plateau} cubic={cubic} quintic={quintic}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 
 * supply
@@ -37,8 +37,8 @@ rt3 code3 t3 1k
 rt4 code4 t4 1k
 
 * ADC sampling load
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.26 l=8.26 m=15
+xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
+xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-"""Model bench: characterise pb_gm and pb_capbank at the run's corner, then the model filter
+"""Model bench: characterise pb_gm and the trim banks at the run's corner, then the model filter
 against the transistor filter at all 32 codes."""
 
 import concurrent.futures
@@ -78,9 +78,9 @@ def characterise(run):
     values["k"] = modelfit.common_mode_conductance(freq, data["ycm"])
 
     vd, data = meas.read_wrdata(run / "gm_dc.dat", ["id"])
-    limit = modelfit.current_limit(vd, data["id"])
-    values["imax"] = limit["imax"]
-    values["plateau"] = limit["plateau"]
+    shape = modelfit.current_curve(vd, data["id"])
+    for name in ("plateau", "cubic", "quintic", "curve_err_pct"):
+        values[name] = shape[name]
 
     supply = meas.read_params(run / "gm_op.txt")
     ibias = meas.param_values(supply, "ibias", 1)[0]
@@ -97,16 +97,17 @@ def characterise(run):
 
     values["fp"] = modelfit.POLE_HZ
     modelfit.check_values({key: value for key, value in values.items()
-                           if key not in ("lag_deg", "plateau")})
+                           if key not in ("lag_deg", "curve_err_pct")})
     return values
 
 
 def write_params(run, values):
-    names = ["g", "tau", "fp", "imax", "go", "co", "ci", "k", "c0_n1", "cu_n1", "ron_n1",
-             "c0_n2", "cu_n2", "ron_n2", "idd"]
+    names = ["g", "tau", "fp", "plateau", "cubic", "quintic", "go", "co", "ci", "k", "c0_n1", "cu_n1",
+             "ron_n1", "c0_n2", "cu_n2", "ron_n2", "idd"]
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     lines = [f"* pb_lpf_model values at corner {corner}, written by benches/model/run.py",
-             f"* cell lag {values['lag_deg']:.4f} deg at 10 MHz, DC current plateau {values['plateau']:.4g} A"]
+             f"* cell lag {values['lag_deg']:.4f} deg at 10 MHz, DC curve followed within "
+             f"{values['curve_err_pct']:.3g}% of its plateau"]
     lines += [f".param {name}={values[name]:.8g}" for name in names]
     (run / "model_params.spice").write_text("\n".join(lines) + "\n")
 
@@ -117,11 +118,8 @@ def transistor_filter(run, header, netlist):
 
 
 def block_runs(run, header, netlist):
-    netlist_text = (ROOT / "cells" / "pb_lpf.spice").read_text()
-    banks = {"BANK1": modelfit.bank_sizes(netlist_text, "xc1"),
-             "BANK2": modelfit.bank_sizes(netlist_text, "xc2")}
-    for name, substitutions in (("gm", {}), ("bank", banks)):
-        ngspice(run, write_deck(run, name, header, netlist, substitutions))
+    for name in ("gm", "bank"):
+        ngspice(run, write_deck(run, name, header, netlist, {}))
 
 
 def build_models(run):
@@ -179,8 +177,10 @@ def measure():
         "g_us": 1e6 * values["g"],
         "tau_ps": 1e12 * values["tau"],
         "lag_deg": values["lag_deg"],
-        "imax_ua": 1e6 * values["imax"],
         "plateau_ua": 1e6 * values["plateau"],
+        "cubic": values["cubic"],
+        "quintic": values["quintic"],
+        "curve_err_pct": values["curve_err_pct"],
         "go_us": 1e6 * values["go"],
         "co_ff": 1e15 * values["co"],
         "ci_ff": 1e15 * values["ci"],

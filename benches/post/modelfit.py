@@ -1,7 +1,6 @@
-"""Values of the behavioural model from block simulations of pb_gm and pb_capbank."""
+"""Values of the behavioural model from block simulations of pb_gm and the trim banks."""
 
 import math
-import re
 
 import numpy as np
 
@@ -15,9 +14,12 @@ POLE_HZ = 1e9
 # codes that the bank is read at
 TOP_CODE = 31
 
-# The tanh is fitted where the cell's current stays below this share of its plateau, so the
-# model's curvature matches the cell's at the filter's signal levels.
+# The knee of the current curve is fitted where the cell's current stays below this share of its
+# plateau, so the model's curvature matches the cell's at the filter's signal levels.
 FIT_SHARE = 0.75
+
+# largest departure of the fitted curve from the cell's below the fitting share, of the plateau
+FIT_TOLERANCE = 0.01
 
 
 def at_frequency_complex(freq, values, point):
@@ -65,63 +67,69 @@ def common_mode_conductance(freq, ycm, highest_hz=10e3):
     return float(np.real(ycm[0]))
 
 
-def _golden_minimum(function, low, high, steps=100):
-    ratio = (math.sqrt(5) - 1) / 2
-    a, b = low, high
-    c, d = b - ratio * (b - a), a + ratio * (b - a)
-    fc, fd = function(c), function(d)
-    for _ in range(steps):
-        if fc < fd:
-            b, d, fd = d, c, fc
-            c = b - ratio * (b - a)
-            fc = function(c)
-        else:
-            a, c, fc = c, d, fd
-            d = a + ratio * (b - a)
-            fd = function(d)
-    return (a + b) / 2
+def curve(vd, gain, plateau, cubic, quintic):
+    """Differential current of the model cell at a DC input vd."""
+    u = gain * np.asarray(vd, dtype=float) / plateau
+    return plateau * np.tanh(u * (1 + u * u * (cubic + quintic * u * u)))
 
 
-def current_limit(vd, current, flat_share=0.05):
-    """Tanh limit I_max fitted to a DC sweep of the differential input.
+def current_curve(vd, current, flat_share=0.05):
+    """Plateau and knee of the model cell's current curve, fitted to a DC sweep of the differential input.
 
-    The slope at zero is taken from the sweep itself. Both ends must lie on the plateau, with a
-    slope below flat_share of the slope at zero. Returns the fitted limit and the plateau.
+    Both ends of the sweep must lie on the plateau, with a slope below flat_share of the slope at
+    zero. Below the fitting share of the plateau, atanh(current / plateau) is fitted by least
+    squares with odd terms in vd up to the fifth, each point weighted by the slope of the tanh there
+    so that the fit weighs currents rather than arguments. The linear term gives the DC slope, and
+    the others the cubic and quintic terms of the argument u (1 + cubic u^2 + quintic u^4), with
+    u = G vd / plateau. Returns the plateau, both terms, the DC slope and the largest departure of
+    the fitted curve from the cell's over the whole sweep, in % of the plateau.
     """
     vd = np.asarray(vd, dtype=float)
     current = np.asarray(current, dtype=float)
-    if len(vd) < 21 or np.any(np.diff(vd) <= 0):
-        raise MeasureError("DC sweep is not increasing or has fewer than 21 points")
+    if len(vd) < 21 or len(current) != len(vd):
+        raise MeasureError(f"DC sweep has {len(vd)} points and {len(current)} currents, 21 or more expected")
+    if not (np.all(np.isfinite(vd)) and np.all(np.isfinite(current))):
+        raise MeasureError("DC sweep holds a value that is not a number")
+    if np.any(np.diff(vd) <= 0):
+        raise MeasureError("DC sweep is not increasing")
     if not vd[0] < 0 < vd[-1]:
         raise MeasureError(f"DC sweep {vd[0]:.3g} to {vd[-1]:.3g} V does not pass through zero")
     if not (current[0] < 0 < current[-1]):
         raise MeasureError("the DC current does not rise with the differential input")
 
-    slope = np.gradient(current, vd)
-    gain = float(np.interp(0.0, vd, slope))
-    if gain <= 0:
-        raise MeasureError(f"slope at zero is {gain:.4g} S")
+    slope = float(np.interp(0.0, vd, np.gradient(current, vd)))
+    if slope <= 0:
+        raise MeasureError(f"slope at zero is {slope:.4g} S")
     edge = max(2, len(vd) // 20)
     for name, part in (("low", slice(0, edge)), ("high", slice(-edge, None))):
         end_slope = (current[part][-1] - current[part][0]) / (vd[part][-1] - vd[part][0])
-        if abs(end_slope) > flat_share * gain:
+        if abs(end_slope) > flat_share * slope:
             raise MeasureError(f"the sweep's {name} end is short of the plateau "
-                               f"(slope {end_slope:.3g} S against {gain:.3g} S at zero)")
+                               f"(slope {end_slope:.3g} S against {slope:.3g} S at zero)")
     plateau = float(np.max(np.abs(current)))
 
     inside = np.abs(current) <= FIT_SHARE * plateau
     if np.count_nonzero(inside) < 5:
         raise MeasureError("fewer than 5 points below the fitting share of the plateau")
-    x, y = vd[inside], current[inside]
+    x = vd[inside]
+    share = current[inside] / plateau
+    weight = 1 - share ** 2
+    terms = np.column_stack([x, x ** 3, x ** 5]) * weight[:, None]
+    (linear, third, fifth), *_ = np.linalg.lstsq(terms, np.arctanh(share) * weight, rcond=None)
+    if linear <= 0:
+        raise MeasureError(f"the fit gives a DC slope of {linear * plateau:.4g} S")
+    gain = float(linear * plateau)
+    cubic, quintic = float(third / linear ** 3), float(fifth / linear ** 5)
+    if cubic < 0 or quintic < 0:
+        raise MeasureError(f"the fit gives cubic {cubic:.4g} and quintic {quintic:.4g}; a negative term "
+                           f"folds the model's curve back")
 
-    def error(log_limit):
-        limit = math.exp(log_limit)
-        return float(np.sum((y - limit * np.tanh(gain * x / limit)) ** 2))
-
-    limit = math.exp(_golden_minimum(error, math.log(0.3 * plateau), math.log(30 * plateau)))
-    if not 0.31 * plateau < limit < 29 * plateau:
-        raise MeasureError(f"tanh limit {limit:.4g} A sits at the edge of its search")
-    return {"imax": limit, "plateau": plateau, "g_dc": gain}
+    departure = np.abs(curve(vd, gain, plateau, cubic, quintic) - current) / plateau
+    if departure[inside].max() > FIT_TOLERANCE:
+        raise MeasureError(f"the fitted curve departs from the cell's by {100 * departure[inside].max():.3g}% "
+                           f"of the plateau below the fitting share")
+    return {"plateau": plateau, "cubic": cubic, "quintic": quintic, "g_dc": gain,
+            "curve_err_pct": 100 * float(departure.max())}
 
 
 def bank(freq, y_low, y_top, top_code=TOP_CODE, fit_hz=FIT_HZ):
@@ -139,31 +147,24 @@ def bank(freq, y_low, y_top, top_code=TOP_CODE, fit_hz=FIT_HZ):
     }
 
 
-# Elements that must be positive, and the one that may take either sign
-POSITIVE = ["g", "imax", "go", "co", "ci", "k", "c0_n1", "cu_n1", "ron_n1", "c0_n2", "cu_n2",
+# Elements that must be positive, the curve's terms that may be zero, and the one that may take
+# either sign
+POSITIVE = ["g", "plateau", "go", "co", "ci", "k", "c0_n1", "cu_n1", "ron_n1", "c0_n2", "cu_n2",
             "ron_n2", "idd"]
+NON_NEGATIVE = ["cubic", "quintic"]
 
 
 def check_values(values):
-    missing = [name for name in POSITIVE + ["tau", "fp"] if name not in values]
+    missing = [name for name in POSITIVE + NON_NEGATIVE + ["tau", "fp"] if name not in values]
     if missing:
         raise MeasureError(f"no value for {', '.join(missing)}")
     for name, value in values.items():
         if not math.isfinite(value):
             raise MeasureError(f"{name} is {value}")
     negative = [f"{name} = {values[name]:.4g}" for name in POSITIVE if values[name] <= 0]
+    negative += [f"{name} = {values[name]:.4g}" for name in NON_NEGATIVE if values[name] < 0]
     if negative:
-        raise MeasureError(f"characterisation gives a non-positive element: {', '.join(negative)}")
-
-
-def bank_sizes(netlist, instance):
-    """Parameter text of one pb_capbank instance in pb_lpf_open, such as 'cw=11.69 cl=11.69 ...'."""
-    pattern = re.compile(rf"^{instance}\s+(?:\S+\s+){{8}}pb_capbank((?:\s+\w+=\S+)+)\s*$",
-                         re.IGNORECASE | re.MULTILINE)
-    found = pattern.findall(netlist)
-    if len(found) != 1:
-        raise MeasureError(f"{len(found)} pb_capbank lines named {instance}, one expected")
-    return found[0].strip()
+        raise MeasureError(f"characterisation gives a negative or zero element: {', '.join(negative)}")
 
 
 def worst_error(errors):

@@ -1,8 +1,8 @@
 Behavioural pb_gm: differential output current against a DC differential input, outputs held
 
-.param g=350u imax=60u
+.param g=350u plateau=60u cubic=0.25 quintic=0.1
 
-.model gm pb_gm_va g={g} imax={imax} go=20u k=600u
+.model gm pb_gm_va g={g} plateau={plateau} cubic={cubic} quintic={quintic} go=20u k=600u
 
 vcm vcm 0 0.9
 vdd vdd 0 1.8
@@ -26,9 +26,12 @@ let id = (i(voutp) - i(voutn))/2
 let ilow = id[0]
 let ihigh = id[2000]
 let slope = (id[1001] - id[999])/2m
+* at 0.1 and 0.15 V, below and in the knee
+let imid = id[1100]
+let iknee = id[1150]
 let icommon = vecmax(abs(i(voutp) + i(voutn)))
 let isupply = vecmax(abs(i(vdd)))
-print ilow ihigh slope icommon isupply
+print ilow ihigh slope imid iknee icommon isupply
 .endc
 
 .end

@@ -1,9 +1,9 @@
 Behavioural pb_gm: transconductance, phase and input capacitance with the outputs held
 
-.param g=350u fp=1e9 lead=400p lag=-250p imax=100u go=20u co=50f ci=20f k=600u
+.param g=350u fp=1e9 lead=400p lag=-250p plateau=100u cubic=0.25 quintic=0.1 go=20u co=50f ci=20f k=600u
 
 * the common parameters on the card, g and tau on each instance
-.model gm pb_gm_va fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+.model gm pb_gm_va fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 
 vcm vcm 0 0.9
 vdd vdd 0 1.8

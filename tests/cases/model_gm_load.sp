@@ -1,8 +1,8 @@
 Behavioural pb_gm: output conductance, common-mode hold and output capacitance with the inputs held
 
-.param g=350u fp=1e9 imax=100u go=20u co=50f ci=20f k=600u
+.param g=350u fp=1e9 plateau=100u cubic=0.25 quintic=0.1 go=20u co=50f ci=20f k=600u
 
-.model gm pb_gm_va g={g} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
+.model gm pb_gm_va g={g} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 
 vcm vcm 0 0.9
 vdd vdd 0 1.8

@@ -2,7 +2,7 @@ Behavioural pb_lpf: response at trim codes 0 and 31 from a 500 Ohm per side sour
 
 .include ../../models/pb_lpf_model.spice
 
-.param g=350u tau=100p fp=1e9 imax=100u go=0 co=50f ci=20f k=600u
+.param g=350u tau=100p fp=1e9 plateau=100u cubic=0.25 quintic=0.1 go=0 co=50f ci=20f k=600u
 .param c0_n1=11.7356p cu_n1=300f ron_n1=190 c0_n2=5.7878p cu_n2=150f ron_n2=393 idd=3m
 
 vdd vdd 0 1.8
@@ -19,10 +19,10 @@ rsigp31 sigp in31p 500
 rsign31 sign in31n 500
 
 x0 in0p in0n out0p out0n vcm low low low low low vdd 0 pb_lpf_model
-+ g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
++ g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 x31 in31p in31n out31p out31n vcm high high high high high vdd 0 pb_lpf_model
-+ g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
++ g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 
 .control

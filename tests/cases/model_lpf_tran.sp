@@ -2,7 +2,7 @@ Behavioural pb_lpf: 2 MHz tone through the filter with each cell lagging (negati
 
 .include ../../models/pb_lpf_model.spice
 
-.param g=350u tau=-500p fp=1e9 imax=100u go=0 co=50f ci=20f k=600u
+.param g=350u tau=-500p fp=1e9 plateau=100u cubic=0.25 quintic=0.1 go=0 co=50f ci=20f k=600u
 .param c0_n1=11.7356p cu_n1=300f ron_n1=190 c0_n2=5.7878p cu_n2=150f ron_n2=393 idd=3m
 .param amplitude=20m
 
@@ -18,7 +18,7 @@ rsigp sigp inp 500
 rsign sign inn 500
 
 xdut inp inn outp outn vcm high low high high low vdd 0 pb_lpf_model
-+ g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
++ g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 
 .control
