@@ -26,12 +26,26 @@ signoff: layout models
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
-# drawn pb_gm: GDS under build/layout, PNG for the docs
+# drawn cells, one script each: GDS under build/layout, PNG for the docs
+LAYOUT_SCRIPTS := $(filter-out layout/render.py layout/antenna.py,$(wildcard layout/*.py))
+DRAWN_CELLS := pb_gm pb_capbank1 pb_capbank2 pb_bias
+
 layout:
-	$(LAYOUT_PYTHON) layout/pb_gm.py
+	@for script in $(LAYOUT_SCRIPTS); do \
+	  echo "$(LAYOUT_PYTHON) $$script"; \
+	  $(LAYOUT_PYTHON) $$script || exit 1; \
+	done
 
 layout-png: layout
-	$(LAYOUT_PYTHON) layout/render.py build/layout/pb_gm.gds doc/pb_gm_layout.png
+	@for cell in $(DRAWN_CELLS); do \
+	  echo "$(LAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png"; \
+	  $(LAYOUT_PYTHON) layout/render.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
+
+# Magic's antenna check on every drawn cell; a cell without its GDS fails
+.PHONY: antenna
+antenna: layout
+	$(PYTHON) layout/antenna.py $(DRAWN_CELLS)
 
 # replica devices of the headroom bench, after any change to the cells
 replica:

@@ -75,9 +75,9 @@ def row_names(tables):
     return rows
 
 
-def gm_netlist(path=LPF_CONFIG, root=ROOT):
-    """'extracted' when the configuration gives pb_gm a layout, else 'schematic'."""
-    return "extracted" if "pb_gm" in replica.drawn_cells(root, path) else "schematic"
+def drawn_leaves(path=LPF_CONFIG, root=ROOT):
+    """The cells that the configuration simulates from their extracted layouts, sorted."""
+    return sorted(replica.drawn_cells(root, path))
 
 
 # one run
@@ -224,13 +224,16 @@ def figure_text(row, crossing):
     return ", ".join(f"{value:.4g} ({where_text(where, crossing)})" for where, value, _ in row["values"])
 
 
-def netlist_text(netlist):
-    if netlist == "extracted":
-        return "extracted from its layout (signoff/lpf.toml gives it a layout key)"
-    return "simulated from its schematic (signoff/lpf.toml gives it no layout key)"
+def netlist_text(drawn):
+    if not drawn:
+        return "Every block is simulated from its schematic (signoff/lpf.toml gives no cell a layout key)."
+    names = ", ".join(drawn[:-1]) + " and " + drawn[-1] if len(drawn) > 1 else drawn[0]
+    return (f"{names} {'are' if len(drawn) > 1 else 'is'} extracted from the layout (signoff/lpf.toml gives "
+            f"{'each' if len(drawn) > 1 else 'it'} a layout key), and every other block is simulated from "
+            "its schematic.")
 
 
-def write_doc(runs, command, netlist, revision, path):
+def write_doc(runs, command, drawn, revision, path):
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [
         "# Crossings",
@@ -242,9 +245,9 @@ def write_doc(runs, command, netlist, revision, path):
         "at slow and cold and at the crossings that the specification's ranges also allow. Every figure "
         "is written down, misses and failed runs too.",
         "",
-        f"Run: `{command}`, {date}, revision {revision}. pb_gm is {netlist_text(netlist)}, and the other "
-        "blocks are simulated from their schematics. Each bench ran on its own with `signoff sim` at one "
-        "core, startup at the 100 ns ramp only. A row's result is signoff's own verdict on its worst figure.",
+        f"Run: `{command}`, {date}, revision {revision}. {netlist_text(drawn)} Each bench ran on its own "
+        "with `signoff sim` at one core, startup at the 100 ns ramp only. A row's result is signoff's own "
+        "verdict on its worst figure.",
     ]
     missed = [f"{row['name']} at {run['crossing']}" + (" (stretch)" if "stretch" in row["status"] else "")
               for run in runs for row in run["rows"] if row["status"].startswith("missed")]
@@ -322,7 +325,7 @@ def main():
     order = list(BENCHES)
     runs.sort(key=lambda run: order.index(run["bench"]))
     command = "make crossings" if os.environ.get("MAKELEVEL") else " ".join(["python3"] + sys.argv)
-    write_doc(runs, command, gm_netlist(), revision_text(), DOC)
+    write_doc(runs, command, drawn_leaves(), revision_text(), DOC)
 
     failed = [run for run in runs if "failure" in run]
     missed = [run for run in runs if any(row["status"].startswith("missed") for row in run["rows"])]

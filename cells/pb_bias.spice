@@ -2,6 +2,9 @@
 
 .subckt pb_bias ib1 ib2 ib3 ib4 vdd vss
 
+* The drawing's dummy transistors and resistor strips have every terminal on vss or vdd, so
+* LVS drops them and they are not listed here.
+
 * gm devices and resistor
 * two units of 19.5 uA at 3.25 uA/um, gm/Id 14.8 at tt, density and L copied by the input pairs
 * Units are separate instances so that mismatch averages, which sets the spread of every bias current.
@@ -77,15 +80,5 @@ xmpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 
 * triode switch, holds kick below 10 mV once ngate is up
 xmsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* estimated wire loads; each output runs to its own cell
-cwng ngate vss 5f
-cwpg pgate vss 10f
-cwpc pcasc vss 10f
-cwnc ncasc vss 5f
-cwib1 ib1 vss 30f
-cwib2 ib2 vss 30f
-cwib3 ib3 vss 30f
-cwib4 ib4 vss 30f
 
 .ends pb_bias

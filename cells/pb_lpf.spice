@@ -1,10 +1,9 @@
 * pb_lpf: second-order Butterworth gm-C lowpass, 10 MHz
 
-* The filter body, with each node's common-mode sense (s1p s1n, s2p s2n), node 1 and each cell's
-* own supply brought out, so a testbench can break a common-mode loop or read a cell's current.
-.subckt pb_lpf_open inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n s1p s1n s2p s2n vdd1 vdd2 vdd3 vdd4 vddb vss
-
-xbias ib1 ib2 ib3 ib4 vddb vss pb_bias
+* The filter body, with each node's common-mode sense (s1p s1n, s2p s2n), node 1, each cell's
+* reference input and each cell's own supply brought out, so a testbench can break a common-mode
+* loop or read a cell's currents.
+.subckt pb_lpf_open inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n s1p s1n s2p s2n ib1 ib2 ib3 ib4 vdd1 vdd2 vdd3 vdd4 vss
 
 * input and feedback cells into node 1
 xg1 inp inn n1p n1n s1p s1n vcm ib1 vdd1 vss pb_gm
@@ -14,16 +13,15 @@ xg2 outn outp n1p n1n s1p s1n vcm ib2 vdd2 vss pb_gm
 xg3 n1p n1n outp outn s2p s2n vcm ib3 vdd3 vss pb_gm
 xg4 outn outp outp outn s2p s2n vcm ib4 vdd4 vss pb_gm
 
-* trim banks, C1 = 2 C2 with the ADC's 2 pF per side counted in node 2
-* Unit sizes and fixed counts come from the filter's own fc(k) with pb_gm extracted: the step is
-* 2.18% at every corner, and the cutoff after trim lies between 9.90 and 10.28 MHz at the corners
-* and crossings.
-xc1 n1p n1n t0 t1 t2 t3 t4 vss pb_capbank cw=11.69 cl=11.69 nfix=44 wsw=4
-xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank cw=8.26 cl=8.26 nfix=30 wsw=2
+* drawn trim banks, C1 = 2 C2 with the ADC's 2 pF per side counted in node 2
+* Their fixed counts come from the filter's own fc(k) on the extracted banks and pb_gm.
+xc1 n1p n1n t0 t1 t2 t3 t4 vss pb_capbank1
+xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank2
 
 .ends pb_lpf_open
 
-* the filter as used: sense ports on their nodes, one supply
+* the filter as used: the bias cell, sense ports on their nodes, one supply
 .subckt pb_lpf inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
-xopen inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn vdd vdd vdd vdd vdd vss pb_lpf_open
+xbias ib1 ib2 ib3 ib4 vdd vss pb_bias
+xopen inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn ib1 ib2 ib3 ib4 vdd vdd vdd vdd vss pb_lpf_open
 .ends pb_lpf

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Renders build/layout/pb_gm.gds to a PNG with the main layers coloured."""
+"""Renders a drawn cell's GDS to a PNG with the main layers coloured."""
 
 import sys
 

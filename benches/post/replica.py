@@ -9,7 +9,7 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BENCH = "benches/headroom.sp"
 CELLS = ["cells/pb_lpf.spice", "cells/pb_gm.spice", "cells/pb_cmfb.spice", "cells/pb_bias.spice",
-         "cells/pb_capbank.spice"]
+         "cells/pb_capbank1.spice", "cells/pb_capbank2.spice"]
 OUTPUT = "benches/headroom_replica.inc"
 CONFIG = "signoff/lpf.toml"
 COVERED = ("pb_gm", "pb_cmfb", "pb_bias")

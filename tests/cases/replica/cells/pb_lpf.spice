@@ -4,7 +4,7 @@
 xbias ib1 ib2 vddb vss pb_bias
 xg1 inp inn n1p n1n vcm ib1 vdd1 vss pb_gm
 xg2 n1p n1n outp outn vcm ib2 vdd2 vss pb_gm
-xc1 n1p n1n t0 vss pb_capbank cw=11.6
+xc1 n1p n1n t0 vss pb_capbank1
 .ends pb_lpf_open
 
 .subckt pb_lpf inp inn outp outn vcm t0 vdd vss

@@ -1,0 +1,522 @@
+#!/usr/bin/env python3
+"""Draws the trim banks pb_capbank1 and pb_capbank2 into build/layout/pb_capbank1.gds and pb_capbank2.gds."""
+
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "layout")
+
+LAYERS = {
+    "tap": (65, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "via3": (70, 44), "m4": (71, 20),
+    "m2.label": (69, 5), "m2.pin": (69, 16), "m3.label": (70, 5), "m3.pin": (70, 16),
+    "m4.label": (71, 5), "m4.pin": (71, 16),
+}
+GRID = 0.005
+
+# MIM unit from the generator, in its own frame: capm from 0.2, bottom plate (m3) from 0, top plate
+# (m4) from 0.395, and the bottom plate's own m4 strip beside the top plate.
+# The unit is 7.7 um so that a node-2 step, its MIM and its coupling to the node strips together,
+# stays near 140 fF.
+UNIT = 7.7
+CAPM = (0.2, UNIT + 0.2)
+PLATE_X = UNIT + 1.86
+PLATE_Y = UNIT + 0.4
+TOP_PLATE = (0.395, UNIT + 0.005)
+STRIP_X = (UNIT + 1.36, UNIT + 1.84)
+MIDDLE = (TOP_PLATE[0] + TOP_PLATE[1]) / 2
+
+# Metal3 of another net keeps 1.34 um from a capm (Magic's capm.11). The pitch leaves room for a
+# strip of node metal3 between every two switched units, so no two bottom plates face each other:
+# plate to plate coupling between bits adds capacitance only while one of the two is on, which bows
+# the line. The rim under a switched plate takes its via to the track.
+RIM = 0.6
+SLOT_HALF = 0.65
+MIM_SPACE = 1.34
+WIDE_SPACE = 0.4
+SHIELD = 0.4
+KEEP_LEFT = MIM_SPACE - CAPM[0]
+PITCH_X = PLATE_X + WIDE_SPACE + SHIELD + KEEP_LEFT + 0.04
+PITCH_Y = CAPM[1] + MIM_SPACE + SHIELD + KEEP_LEFT + 0.11
+AXIS_GAP = 1.0
+
+SWITCH_W, SWITCH_L = 2, 0.15
+TRACK = 0.8
+WIRE = 0.4
+TRACK_W = 0.2
+
+# Per node: bit weights in units, fixed units, and the switched block (rows, and the contents of its
+# two centre columns, row by row from the bottom; every other column holds one bit).
+BANKS = {
+    1: {"weights": [2, 4, 8, 16, 32], "fixed": 90, "rows": 8,
+        "centre": [(2, 2), (2, 2), (1, 1), (0, "fix"), ("fix", 0), (1, 1), (2, 2), (2, 2)]},
+    2: {"weights": [1, 2, 4, 8, 16], "fixed": 31, "rows": 4,
+        "centre": [(2, 2), (1, "fix"), (0, 1), (2, 2)]},
+}
+# bits of the block's columns, from the axis outward; "c" is a centre column
+BLOCK_COLUMNS = [4, 3, 4, "c", "c", 4, 3, 4]
+
+
+def snap(v):
+    return round(round(v / GRID) * GRID, 3)
+
+
+def magic_devices(specs):
+    """Runs Magic once; specs maps a name to (device, generator parameters). One GDS per name."""
+    os.makedirs(OUT, exist_ok=True)
+    lines = [
+        "proc gen {device name args} {",
+        "  load $name",
+        "  box values 0 0 0 0",
+        "  set p [sky130::sky130_fd_pr__${device}_defaults]",
+        "  foreach {k v} $args { dict set p $k $v }",
+        "  magic::gencell sky130::sky130_fd_pr__$device x$name {*}$p",
+        "  gds write bank_$name.gds",
+        "}",
+    ]
+    for name, (device, params) in specs.items():
+        lines.append(f"gen {device} {name} " + " ".join(f"{k} {v}" for k, v in params.items()))
+        path = os.path.join(OUT, f"bank_{name}.gds")
+        if os.path.exists(path):
+            os.remove(path)
+    lines.append("quit -noprompt")
+    with open(os.path.join(OUT, "bank_devices.tcl"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
+    log = os.path.join(OUT, "bank_devices.log")
+    with open(log, "w") as f:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "bank_devices.tcl"], cwd=OUT,
+                       stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
+    paths = {name: os.path.join(OUT, f"bank_{name}.gds") for name in specs}
+    for path in paths.values():
+        if not os.path.exists(path):
+            sys.exit(f"Magic wrote no {path}, see {log}")
+    return paths
+
+
+class Drawing:
+    """One top cell. Every coordinate is given for the n half (x from the axis outward) and drawn
+    again mirrored for the p half."""
+
+    def __init__(self, name, gds):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell(name)
+        self.idx = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        self.gds = gds
+        self.cells = {}
+        self.side = 1
+
+    def rect(self, layer, x1, y1, x2, y2, whole=False):
+        """whole: x is already absolute (shapes that cross the axis)."""
+        s = 1 if whole else self.side
+        xa, xb = sorted((snap(s * x1), snap(s * x2)))
+        box = db.DBox(xa, snap(min(y1, y2)), xb, snap(max(y1, y2)))
+        self.top.shapes(self.idx[layer]).insert(box)
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def region(self, layer, region):
+        shapes = region.transformed(db.Trans(db.Trans.M90)) if self.side < 0 else region
+        self.top.shapes(self.idx[layer]).insert(shapes)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+        self.rect("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.square("m2", x, y, 0.32)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+        self.square("m2", x, y, 0.4)
+        self.square("m3", x, y, 0.4)
+
+    def via3(self, x, y):
+        self.square("via3", x, y, 0.2)
+        self.square("m3", x, y, 0.4)
+        self.square("m4", x, y, 0.4)
+
+    def label(self, layer, text, x, y):
+        """x is absolute."""
+        for purpose in ("label", "pin"):
+            self.top.shapes(self.idx[f"{layer}.{purpose}"]).insert(
+                db.DText(text, db.DTrans(db.DVector(snap(x), snap(y)))))
+        self.rect(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1, whole=True)
+
+    def load(self, name):
+        if name not in self.cells:
+            lib = db.Layout()
+            lib.read(self.gds[name])
+            cell = self.ly.create_cell(f"bank_{name}")
+            cell.copy_tree(lib.top_cell())
+            self.cells[name] = cell
+        return self.cells[name]
+
+    def place(self, name, x, y):
+        self.load(name)
+        if self.side > 0:
+            trans = db.DTrans(db.DTrans.R0, db.DVector(snap(x), snap(y)))
+        else:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(snap(-x), snap(y)))
+        self.top.insert(db.DCellInstArray(self.cells[name].cell_index(), trans))
+
+    def m1_boxes(self, name):
+        """m1 shapes of a generated device in its own frame."""
+        cell = self.cells[name]
+        out = []
+        it = cell.begin_shapes_rec(self.idx["m1"])
+        while not it.at_end():
+            out.append(it.shape().dbbox().transformed(it.dtrans()))
+            it.next()
+        return out
+
+
+# floorplan of one half
+
+def block_roles(bank):
+    """Role of every unit of the switched block, [row][column]: a bit number or 'spare', a fixed unit."""
+    roles = []
+    for row in range(bank["rows"]):
+        centre = iter(bank["centre"][row])
+        roles.append([next(centre) if c == "c" else c for c in BLOCK_COLUMNS])
+    counts = [sum(r.count(bit) for r in roles) for bit in range(5)]
+    if counts != bank["weights"]:
+        sys.exit(f"block holds {counts} units per bit, {bank['weights']} wanted")
+    return [["spare" if role == "fix" else role for role in r] for r in roles]
+
+
+def floorplan(bank):
+    """Roles of the whole half, [row][column], inside one ring of dummies."""
+    block = block_roles(bank)
+    spares = sum(r.count("spare") for r in block)
+    rows, cols = len(block), len(block[0])
+    need = bank["fixed"] - spares
+
+    # smallest inner region around the block that holds the fixed units
+    best = None
+    for inner_rows in range(rows + 2, rows + 12):
+        for inner_cols in range(cols + 2, cols + 12):
+            if inner_rows * inner_cols - rows * cols < need:
+                continue
+            key = (inner_rows * inner_cols * PITCH_X * PITCH_Y, abs(inner_rows * PITCH_Y - inner_cols * PITCH_X))
+            if best is None or key < best[0]:
+                best = (key, inner_rows, inner_cols)
+    _, inner_rows, inner_cols = best
+
+    grid = [["dummy"] * (inner_cols + 2) for _ in range(inner_rows + 2)]
+    r0 = 1 + (inner_rows - rows) // 2
+    c0 = 1 + (inner_cols - cols) // 2
+    for r in range(rows):
+        for c in range(cols):
+            grid[r0 + r][c0 + c] = block[r][c]
+
+    # fixed units nearest the block's centre first
+    cy, cx = r0 + (rows - 1) / 2, c0 + (cols - 1) / 2
+    free = [(r, c) for r in range(1, inner_rows + 1) for c in range(1, inner_cols + 1) if grid[r][c] == "dummy"]
+    free.sort(key=lambda rc: (round(((rc[0] - cy) * PITCH_Y) ** 2 + ((rc[1] - cx) * PITCH_X) ** 2, 6), rc))
+
+    # in pairs mirrored about the centre row, so each column's run crosses the centre gap
+    for r, c in free:
+        twin = int(round(2 * cy - r))
+        if need >= 2 and grid[r][c] == "dummy" and grid[twin][c] == "dummy":
+            grid[r][c] = grid[twin][c] = "fix"
+            need -= 2
+    if need:
+        for r, c in free:
+            centre_row = r in (r0 + rows // 2 - 1, r0 + rows // 2)
+            if grid[r][c] == "dummy" and (centre_row or grid[r - 1][c] != "dummy" or grid[r + 1][c] != "dummy"):
+                grid[r][c] = "fix"
+                break
+    return grid, (r0, c0, rows, cols)
+
+
+def dbu_box(x1, y1, x2, y2):
+    return db.Box(*[int(round(v * 1000)) for v in (x1, y1, x2, y2)])
+
+
+def unit_origin(r, c):
+    return AXIS_GAP + c * PITCH_X, r * PITCH_Y
+
+
+def on_node(role):
+    return role != "dummy"
+
+
+def draw_half(d, grid, block, side):
+    d.side = side
+    r0, c0, rows, cols = block
+    nrows, ncols = len(grid), len(grid[0])
+
+    # units
+    for r in range(nrows):
+        for c in range(ncols):
+            d.place("mim", *unit_origin(r, c))
+
+    # m3: one vss sheet over the fixed units and dummies, around the switched block
+    islands = []
+    keep = db.Region()
+    for r in range(nrows):
+        for c in range(ncols):
+            role = grid[r][c]
+            if role in ("dummy", "fix"):
+                continue
+            x, y = unit_origin(r, c)
+            islands.append((r, c, role))
+            keep.insert(dbu_box(x - KEEP_LEFT, y - KEEP_LEFT, x + PLATE_X + WIDE_SPACE, y + CAPM[1] + MIM_SPACE))
+            d.rect("m3", x, y - RIM, x + PLATE_X, y)
+    top = unit_origin(nrows - 1, 0)[1] + PLATE_Y + RIM
+    block_box = db.Region(keep.bbox())
+    d.region("m3", db.Region(dbu_box(0, -RIM, unit_origin(0, ncols - 1)[0] + PLATE_X, top)) - block_box)
+
+    # m2 tracks under each block column, one per net, from its top unit down to the collector
+    tracks = {}     # (column, net) -> x
+    tops = {}
+    for r, c, role in islands:
+        net = "vss" if role == "spare" else role
+        tracks.setdefault((c, net), None)
+        tops[(c, net)] = max(tops.get((c, net), -1), r)
+    order = [2, 1, 0, "vss", 3, 4]
+    for c in sorted({c for c, _ in tracks}):
+        nets = sorted((n for cc, n in tracks if cc == c), key=order.index)
+        for i, net in enumerate(nets):
+            tracks[(c, net)] = unit_origin(0, c)[0] + 1.0 + 2.6 * i
+    for r, c, role in islands:
+        net = "vss" if role == "spare" else role
+        x, y = unit_origin(r, c)
+        d.via2(tracks[(c, net)], y - RIM / 2)
+
+    # Inside the block the node owns the strips of m3 between the units and strips of m2 under them,
+    # between the tracks. The bottom plates then see the node, not vss or the substrate, so the
+    # capacitance that a code switches is mostly as fixed a fraction of its MIM as the fixed part is,
+    # and the trim ratio holds over the cap corner.
+    # The strips keep 0.05 um more than 1.34 from the capm, because KLayout's capm.2b_a wants 1.2 um
+    # from the plate outline, which is the capm grown by 0.14.
+    # Each track runs in a slot of the m2 sheet that is wider than spacing needs (SLOT_HALF). A track
+    # couples to the sheet along its whole length, which makes the small bits' steps too large; the
+    # slots take as much sheet from under the centre columns' units, where the small bits sit.
+    inner = block_box.sized(-int(WIDE_SPACE * 1000))
+    node_m3 = inner - keep.sized(50)
+    d.region("m3", node_m3)
+    node_m2 = inner.dup()
+    for (c, net), x in tracks.items():
+        node_m2 -= db.Region(dbu_box(x - SLOT_HALF, -1000, x + SLOT_HALF, top + 1000))
+    d.region("m2", node_m2)
+    for r in range(r0, r0 + rows - 1):
+        y = unit_origin(r, 0)[1] + (CAPM[1] + MIM_SPACE + PITCH_Y - KEEP_LEFT) / 2
+        for c in range(c0, c0 + cols):
+            d.via3(unit_origin(r, c)[0] + MIDDLE, y)
+        for strip in node_m2.each():
+            box = strip.bbox()
+            if box.width() >= 500:
+                d.via2(box.center().x / 1000, y)
+
+    # collector under the array: the bits' m3 tracks with a vss track between every two
+    collector_top = -1.25
+    collector = {net: collector_top - WIRE / 2 - TRACK * i
+                 for i, net in enumerate(["vss4", 4, "vss3", 3, "vss2", 2, "vss1", 1, "vss0", 0, "vss"])}
+    for (c, net), x in tracks.items():
+        y_top = unit_origin(tops[(c, net)], c)[1] - RIM / 2
+        if net == "vss":
+            # the block's spare fixed units reach the sheet in the row gap under the block
+            y_end = unit_origin(r0, c)[1] - 1.47
+            d.via2(x, y_end)
+        else:
+            y_end = collector[net]
+            d.via2(x, y_end)
+        d.rect("m2", x - TRACK_W / 2, y_end, x + TRACK_W / 2, y_top)
+
+    # top plates: each column's run of node units joined on m4, the runs joined across the centre gap
+    gap_row = r0 + rows // 2 - 1
+    y_gap = unit_origin(gap_row, 0)[1]
+    strap = (y_gap + PLATE_Y + 0.35, y_gap + PITCH_Y - 0.35)
+    columns = []
+    for c in range(ncols):
+        run = [r for r in range(nrows) if on_node(grid[r][c])]
+        if not run:
+            continue
+        if run != list(range(run[0], run[-1] + 1)) or not run[0] <= gap_row + 1 or not run[-1] >= gap_row:
+            sys.exit(f"node units of column {c} are not one run at the centre gap: {run}")
+        x, _ = unit_origin(0, c)
+        low = min(unit_origin(run[0], c)[1] + UNIT / 2, strap[0])
+        high = max(unit_origin(run[-1], c)[1] + UNIT / 2, strap[1])
+        d.rect("m4", x + MIDDLE - 2.3, low, x + MIDDLE + 2.3, high)
+        columns.append(x)
+    d.rect("m4", columns[0] + MIDDLE - 2.3, strap[0], columns[-1] + MIDDLE + 2.3, strap[1])
+
+    # dummies: top plate onto the bottom plate's own strip, so both plates are vss and LVS drops them
+    for r in range(nrows):
+        for c in range(ncols):
+            if grid[r][c] == "dummy":
+                x, y = unit_origin(r, c)
+                d.rect("m4", x + TOP_PLATE[1] - 0.26, y + MIDDLE - 0.7, x + STRIP_X[1], y + MIDDLE + 0.7)
+
+    return tracks, collector, strap
+
+
+def switch_row(d, bank, block, tracks, collector):
+    """Unit switches in one row under the block, one multi-finger device per bit."""
+    r0, c0, rows, cols = block
+    centre = (unit_origin(0, c0)[0] + unit_origin(0, c0 + cols - 1)[0] + PLATE_X) / 2
+    y_dev = collector["vss"] - WIRE / 2 - 0.7 - 2.9
+    order = [3, 1, 0, 2, 4]
+    gap = 1.6
+    widths = {bit: d.cells[f"sw{bank['weights'][bit]}"].dbbox().width() for bit in order}
+    x = centre - (sum(widths.values()) + gap * (len(order) - 1)) / 2
+    busy = sorted(tracks.values())
+
+    def free(xx):
+        return all(abs(xx - b) >= 0.9 for b in busy)
+
+    def free_x(near, low, high):
+        for k in range(400):
+            xx = snap(near + (k + 1) // 2 * 0.1 * (1 if k % 2 else -1))
+            if low <= xx <= high and free(xx):
+                return xx
+        sys.exit(f"no free x for a switch drop near {near} in {low} to {high}")
+
+    t_y = {bit: y_dev - 0.6 - TRACK * bit for bit in range(5)}
+    gates = {}
+    source_y, drain_y = y_dev + 0.95, y_dev + 1.9
+    first = None
+    for bit in order:
+        name = f"sw{bank['weights'][bit]}"
+        box = d.cells[name].dbbox()
+        boxes = d.m1_boxes(name)
+        strips = sorted((b for b in boxes if b.height() > 1.5), key=lambda b: b.center().x)
+
+        # slide the device until its drains can rise between the array's tracks
+        odd = [s.center().x for s in strips[1::2]]
+        while not any(free(x - box.left + sx) for sx in odd):
+            x += 0.1
+        left = x - box.left
+        d.place(name, left, y_dev)
+        pads = [b for b in boxes if b.height() < 0.3]
+        top = [b for b in pads if b.center().y > 1.5]
+        bottom = [b for b in pads if b.center().y < 1.5]
+
+        # gate: pads joined on m1 at top and bottom, down the device's left side, stub to its t track
+        gx = left - 0.31
+        d.rect("m1", left - 0.45, y_dev + 0.05, left + max(b.right for b in bottom), y_dev + 0.28)
+        if top:
+            d.rect("m1", left - 0.45, y_dev + 2.6, left + max(b.right for b in top), y_dev + 2.83)
+            d.rect("m1", left - 0.45, y_dev + 0.05, left - 0.17, y_dev + 2.83)
+        d.rect("m1", gx - 0.115, t_y[bit], gx + 0.115, y_dev + 0.28)
+        d.via1(gx, t_y[bit])
+        gates[bit] = gx
+
+        # sources and drains: even strips on vss, odd strips on the bit
+        drains = []
+        for i, s in enumerate(strips):
+            sx = left + s.center().x
+            d.via1(sx, source_y if i % 2 == 0 else drain_y)
+            if i % 2:
+                drains.append(sx)
+        middle = sum(drains) / len(drains)
+        drop = min((sx for sx in drains if free(sx)), key=lambda sx: abs(sx - middle))
+        d.rect("m2", min(drains + [drop]) - 0.16, drain_y - 0.16, max(drains + [drop]) + 0.16, drain_y + 0.16)
+        d.rect("m2", drop - WIRE / 2, drain_y, drop + WIRE / 2, collector[bit])
+        d.via2(drop, collector[bit])
+        tracks[("drop", bit)] = drop
+        if first is None:
+            first = left - 1.2
+        x += box.width() + gap
+    last = x - gap + 0.6
+
+    # sources on one m2 line, down to the tap rail and up to the sheet at both ends
+    d.rect("m2", first - 0.16, source_y - 0.16, last + 0.16, source_y + 0.16)
+    rail_y = t_y[4] - 0.9
+    for end in (first, last):
+        d.via1(end, source_y)
+        d.rect("m1", end - 0.13, rail_y, end + 0.13, source_y)
+    up = free_x(last, last, last + PITCH_X)
+    d.rect("m2", last, source_y - 0.16, up, source_y + 0.16)
+    d.rect("m2", up - WIRE / 2, source_y, up + WIRE / 2, -RIM / 2)
+    d.via2(up, -RIM / 2)
+
+    # collector: one m3 track per bit over its array tracks and its drop, vss tracks over them all
+    spans = {}
+    for bit in range(5):
+        xs = [x for (c, net), x in tracks.items() if net == bit]
+        spans[bit] = (min(xs) - WIRE / 2 - 0.1, max(xs) + WIRE / 2 + 0.1)
+    shield = (min(a for a, _ in spans.values()) - 0.6, max(max(b for _, b in spans.values()) + 0.6, up + 0.3))
+    for net, y in collector.items():
+        a, b = spans[net] if net in spans else shield
+        d.rect("m3", a, y - WIRE / 2, b, y + WIRE / 2)
+        if net not in spans:
+            d.via2(up, y)
+    return gates, t_y, rail_y, (first, last)
+
+
+def rail(d, y, x1, x2):
+    """p+ tap strip under m1, across the whole cell."""
+    d.rect("tap", x1, y - 0.25, x2, y + 0.25, whole=True)
+    d.rect("psdm", x1 - 0.125, y - 0.375, x2 + 0.125, y + 0.375, whole=True)
+    count = int((x2 - x1 - 0.4) / 0.5)
+    start = (x1 + x2) / 2 - count * 0.25
+    for i in range(count + 1):
+        d.rect("licon", start + i * 0.5 - 0.085, y - 0.085, start + i * 0.5 + 0.085, y + 0.085, whole=True)
+        d.rect("mcon", start + i * 0.5 - 0.085, y - 0.085, start + i * 0.5 + 0.085, y + 0.085, whole=True)
+    d.rect("li", x1, y - 0.17, x2, y + 0.17, whole=True)
+    d.rect("m1", x1, y - 0.2, x2, y + 0.2, whole=True)
+
+
+def build(node, gds):
+    bank = BANKS[node]
+    name = f"pb_capbank{node}"
+    d = Drawing(name, gds)
+    grid, block = floorplan(bank)
+    for weight in bank["weights"]:
+        d.load(f"sw{weight}")
+
+    rows = []
+    for side in (-1, 1):
+        tracks, collector, strap = draw_half(d, grid, block, side)
+        rows.append((side, switch_row(d, bank, block, tracks, collector), strap))
+
+    # trim pins: each t track from the p switch to the n switch, labelled on the axis
+    d.side = 1
+    (_, (gates_p, t_y, rail_y, ends_p), strap_p), (_, (gates_n, _, _, ends_n), strap_n) = rows
+    for bit in range(5):
+        x = max(gates_p[bit], gates_n[bit])
+        d.rect("m2", -x - 0.16, t_y[bit] - 0.16, x + 0.16, t_y[bit] + 0.16, whole=True)
+        d.label("m2", f"t{bit}", 0, t_y[bit])
+    span = max(ends_p[1], ends_n[1]) + 0.5
+    rail(d, rail_y, -span, span)
+
+    # ports on their metal
+    x_block = unit_origin(0, block[1])[0] + MIDDLE
+    d.label("m4", "p", -x_block, (strap_p[0] + strap_p[1]) / 2)
+    d.label("m4", "n", x_block, (strap_n[0] + strap_n[1]) / 2)
+    d.label("m3", "vss", 0, PITCH_Y / 2)
+
+    counts = {"fix": 0, "spare": 0, "dummy": 0}
+    for row in grid:
+        for role in row:
+            if role in counts:
+                counts[role] += 1
+    path = os.path.join(OUT, f"{name}.gds")
+    d.ly.write(path)
+    box = d.top.dbbox()
+    print(f"wrote {path}: {len(grid)} x {len(grid[0])} units per side, {counts['fix'] + counts['spare']} fixed, "
+          f"{counts['dummy']} dummies, {box.width():.2f} x {box.height():.2f} um")
+
+
+def main():
+    specs = {"mim": ("cap_mim_m3_1", {"w": UNIT, "l": UNIT})}
+    for bank in BANKS.values():
+        for weight in bank["weights"]:
+            specs[f"sw{weight}"] = ("nfet_01v8", {"w": SWITCH_W, "l": SWITCH_L, "nf": weight, "guard": 0,
+                                                  "topc": 0, "botc": 1})
+    gds = magic_devices(specs)
+    for node in BANKS:
+        build(node, gds)
+
+
+if __name__ == "__main__":
+    main()
