@@ -27,7 +27,7 @@ signoff: layout models
 	done
 
 # drawn cells, one script each: GDS under build/layout, PNG for the docs
-LAYOUT_SCRIPTS := $(filter-out layout/render.py layout/antenna.py,$(wildcard layout/*.py))
+LAYOUT_SCRIPTS := $(filter-out layout/render.py layout/antenna.py layout/draw.py,$(wildcard layout/*.py))
 DRAWN_CELLS := pb_gm pb_capbank1 pb_capbank2 pb_bias
 
 layout:

@@ -5,8 +5,8 @@ import argparse
 import pathlib
 import sys
 
-# files that every simulation folder of a sign-off run holds
-RUN_MARKERS = ("run.log", "run.log.cmd")
+# files that every simulation folder of a sign-off run holds: a deck's, or a command bench's
+RUN_MARKERS = (("run.log", "run.log.cmd"), ("command.log", "command.log.cmd"))
 
 
 class ReadError(Exception):
@@ -24,12 +24,11 @@ def run_seconds(folder):
 def run_folders(spec):
     """Every simulation folder under a spec folder, as (bench, folder)."""
     found = []
-    for marker in spec.rglob(RUN_MARKERS[0]):
-        folder = marker.parent
-        if not all((folder / name).is_file() for name in RUN_MARKERS):
-            continue
-        bench = folder.relative_to(spec).parts[0]
-        found.append((bench, folder))
+    for markers in RUN_MARKERS:
+        for marker in spec.rglob(markers[0]):
+            folder = marker.parent
+            if all((folder / name).is_file() for name in markers):
+                found.append((folder.relative_to(spec).parts[0], folder))
     return found
 
 

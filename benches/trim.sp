@@ -43,6 +43,8 @@ set wr_singlescale
 set wr_vecnames
 
 * codes set with alter on the trim sources, which needs no reset
+* 100 points a decade suffice, because the cutoff is read from a parabola through the points
+* around the -3 dB crossing.
 let supply = @vdd[dc]
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   foreach pin 0 1 2 3 4
@@ -50,7 +52,7 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
     alter vt{$pin} dc = $&level
   end
   save outp outn sigp sign
-  ac dec 400 10k 100meg
+  ac dec 100 10k 100meg
   let h = (v(outp)-v(outn))/(v(sigp)-v(sign))
   wrdata trim_{$code}.dat h
 end

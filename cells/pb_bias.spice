@@ -26,9 +26,11 @@ xr1 rtop rmid vss sky130_fd_pr__res_high_po_5p73 l=13.4
 xr2 rmid vss vss sky130_fd_pr__res_high_po_5p73 l=13.4
 
 * NMOS cascodes
-* hold both gm devices near 0.2 V drain, Vdsat 0.17 V at ff_hot
-xmnc1 ngate ncasc ndrain1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmnc2 pgate ncasc ndrain2 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* hold both gm devices near 0.2 V drain
+* Four 4 um fingers, as drawn. The low overdrive leaves the gm devices 50 mV above Vdsat at
+* ss_cold and xmnc2 50 mV under pgate at ff, 1.71 V, 85 C.
+xmnc1 ngate ncasc ndrain1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmnc2 pgate ncasc ndrain2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * PMOS mirror
 * The sources are standard PMOS (|Vt| near 1 V) on purpose. The low-voltage cascode
@@ -45,17 +47,17 @@ xmpc2 pgate pcasc psrc2 vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.
 * NMOS cascode bias
 * half of one xmp1 unit, 10 uA
 xmp3 ncasc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* same density as xmnc1
+* diode of the ncasc stack, 10 uA
 xmncd ncasc ncasc ntriode vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 1.25 um keeps the gm devices 50 mV into saturation at ss_cold
-* triode, 0.20 V at tt (0.14 ss_cold, 0.27 ff_hot)
-xmnct ntriode ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+* sets ncasc between the gm devices' saturation at ss_cold and the cascodes' at ff, 1.71 V, 85 C
+* triode, 0.19 V at tt (0.14 ss_cold, 0.26 ff_hot)
+xmnct ntriode ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 
 * PMOS cascode bias
 * copy of the ncasc stack, 10 uA
 xmnsa pcasc ncasc nsink vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * triode, as xmnct
-xmnsb nsink ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+xmnsb nsink ncasc vss vss sky130_fd_pr__nfet_01v8_lvt w=1.35 l=2 ad=0.3915 as=0.3915 pd=3.28 ps=3.28
 * same density as xmpc1
 xmpcd pcasc pcasc ptriode vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * triode, source Vsd 0.41 V at tt (0.30 ss_cold, 0.51 ff_hot)

@@ -8,6 +8,9 @@
 * The fixed count is set on the extracted banks for the trim span and step rows.
 
 * p side
+* 7.7 um unit: a node-1 step, two MIMs with their coupling to the node strips, is 274 fF at tt.
+* 90 fixed units: near Q = 0.707 the cutoff follows C1 alone, so this count sets the trim span
+* (25.18 to 25.25%) and the largest step (2.177 to 2.188%) over the corners.
 xcfp p vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=90
 xcp0 p bp0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=2
 xmsp0 bp0 t0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2

@@ -8,6 +8,8 @@
 * The fixed count is set on the extracted banks for the trim span and step rows.
 
 * p side
+* 7.7 um unit: a step, the MIM with its coupling to the node strips, is 136 fF at tt.
+* 31 fixed units with the ADC's 17 set Q, 0.006 dB of peaking at the trimmed code at tt.
 xcfp p vss sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=31
 xcp0 p bp0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=1
 xmsp0 bp0 t0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1

@@ -2,27 +2,17 @@
 """Draws the trim banks pb_capbank1 and pb_capbank2 into build/layout/pb_capbank1.gds and pb_capbank2.gds."""
 
 import os
-import subprocess
 import sys
 
 import klayout.db as db
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "layout")
+from draw import OUT, Layout, magic_devices, mos, snap
 
-LAYERS = {
-    "tap": (65, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
-    "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "via3": (70, 44), "m4": (71, 20),
-    "m2.label": (69, 5), "m2.pin": (69, 16), "m3.label": (70, 5), "m3.pin": (70, 16),
-    "m4.label": (71, 5), "m4.pin": (71, 16),
-}
-GRID = 0.005
+WORK = os.path.join(OUT, "pb_capbank")
 
 # MIM unit from the generator, in its own frame: capm from 0.2, bottom plate (m3) from 0, top plate
 # (m4) from 0.395, and the bottom plate's own m4 strip beside the top plate.
-# The unit is 7.7 um so that a node-2 step, its MIM and its coupling to the node strips together,
-# stays near 140 fF.
+# The 7.7 um unit makes a node-2 step, its MIM and its coupling to the node strips, 136 fF at tt.
 UNIT = 7.7
 CAPM = (0.2, UNIT + 0.2)
 PLATE_X = UNIT + 1.86
@@ -62,55 +52,13 @@ BANKS = {
 BLOCK_COLUMNS = [4, 3, 4, "c", "c", 4, 3, 4]
 
 
-def snap(v):
-    return round(round(v / GRID) * GRID, 3)
-
-
-def magic_devices(specs):
-    """Runs Magic once; specs maps a name to (device, generator parameters). One GDS per name."""
-    os.makedirs(OUT, exist_ok=True)
-    lines = [
-        "proc gen {device name args} {",
-        "  load $name",
-        "  box values 0 0 0 0",
-        "  set p [sky130::sky130_fd_pr__${device}_defaults]",
-        "  foreach {k v} $args { dict set p $k $v }",
-        "  magic::gencell sky130::sky130_fd_pr__$device x$name {*}$p",
-        "  gds write bank_$name.gds",
-        "}",
-    ]
-    for name, (device, params) in specs.items():
-        lines.append(f"gen {device} {name} " + " ".join(f"{k} {v}" for k, v in params.items()))
-        path = os.path.join(OUT, f"bank_{name}.gds")
-        if os.path.exists(path):
-            os.remove(path)
-    lines.append("quit -noprompt")
-    with open(os.path.join(OUT, "bank_devices.tcl"), "w") as f:
-        f.write("\n".join(lines) + "\n")
-
-    rc = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/magic/sky130A.magicrc")
-    log = os.path.join(OUT, "bank_devices.log")
-    with open(log, "w") as f:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, "bank_devices.tcl"], cwd=OUT,
-                       stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, check=True)
-    paths = {name: os.path.join(OUT, f"bank_{name}.gds") for name in specs}
-    for path in paths.values():
-        if not os.path.exists(path):
-            sys.exit(f"Magic wrote no {path}, see {log}")
-    return paths
-
-
-class Drawing:
+class Drawing(Layout):
     """One top cell. Every coordinate is given for the n half (x from the axis outward) and drawn
     again mirrored for the p half."""
 
     def __init__(self, name, gds):
-        self.ly = db.Layout()
-        self.ly.dbu = 0.001
-        self.top = self.ly.create_cell(name)
-        self.idx = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
+        super().__init__(name, "bank_")
         self.gds = gds
-        self.cells = {}
         self.side = 1
 
     def rect(self, layer, x1, y1, x2, y2, whole=False):
@@ -120,27 +68,9 @@ class Drawing:
         box = db.DBox(xa, snap(min(y1, y2)), xb, snap(max(y1, y2)))
         self.top.shapes(self.idx[layer]).insert(box)
 
-    def square(self, layer, x, y, size):
-        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
     def region(self, layer, region):
         shapes = region.transformed(db.Trans(db.Trans.M90)) if self.side < 0 else region
         self.top.shapes(self.idx[layer]).insert(shapes)
-
-    def via1(self, x, y):
-        self.square("via1", x, y, 0.15)
-        self.rect("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-        self.square("m2", x, y, 0.32)
-
-    def via2(self, x, y):
-        self.square("via2", x, y, 0.2)
-        self.square("m2", x, y, 0.4)
-        self.square("m3", x, y, 0.4)
-
-    def via3(self, x, y):
-        self.square("via3", x, y, 0.2)
-        self.square("m3", x, y, 0.4)
-        self.square("m4", x, y, 0.4)
 
     def label(self, layer, text, x, y):
         """x is absolute."""
@@ -150,25 +80,18 @@ class Drawing:
         self.rect(layer + ".pin", x - 0.1, y - 0.1, x + 0.1, y + 0.1, whole=True)
 
     def load(self, name):
-        if name not in self.cells:
-            lib = db.Layout()
-            lib.read(self.gds[name])
-            cell = self.ly.create_cell(f"bank_{name}")
-            cell.copy_tree(lib.top_cell())
-            self.cells[name] = cell
-        return self.cells[name]
+        return self.cell(self.gds[name])
 
     def place(self, name, x, y):
-        self.load(name)
         if self.side > 0:
             trans = db.DTrans(db.DTrans.R0, db.DVector(snap(x), snap(y)))
         else:
             trans = db.DTrans(db.DTrans.M90, db.DVector(snap(-x), snap(y)))
-        self.top.insert(db.DCellInstArray(self.cells[name].cell_index(), trans))
+        self.top.insert(db.DCellInstArray(self.load(name).cell_index(), trans))
 
     def m1_boxes(self, name):
         """m1 shapes of a generated device in its own frame."""
-        cell = self.cells[name]
+        cell = self.load(name)
         out = []
         it = cell.begin_shapes_rec(self.idx["m1"])
         while not it.at_end():
@@ -297,9 +220,9 @@ def draw_half(d, grid, block, side):
     # and the trim ratio holds over the cap corner.
     # The strips keep 0.05 um more than 1.34 from the capm, because KLayout's capm.2b_a wants 1.2 um
     # from the plate outline, which is the capm grown by 0.14.
-    # Each track runs in a slot of the m2 sheet that is wider than spacing needs (SLOT_HALF). A track
-    # couples to the sheet along its whole length, which makes the small bits' steps too large; the
-    # slots take as much sheet from under the centre columns' units, where the small bits sit.
+    # The m2 sheet leaves a slot of 2 SLOT_HALF around each track, wider than spacing needs. A track
+    # couples to the sheet over its whole length, which adds most to the bits with few units, and the
+    # wide slots take back as much sheet from under the centre columns, where those bits sit.
     inner = block_box.sized(-int(WIDE_SPACE * 1000))
     node_m3 = inner - keep.sized(50)
     d.region("m3", node_m3)
@@ -310,7 +233,7 @@ def draw_half(d, grid, block, side):
     for r in range(r0, r0 + rows - 1):
         y = unit_origin(r, 0)[1] + (CAPM[1] + MIM_SPACE + PITCH_Y - KEEP_LEFT) / 2
         for c in range(c0, c0 + cols):
-            d.via3(unit_origin(r, c)[0] + MIDDLE, y)
+            d.via3(unit_origin(r, c)[0] + MIDDLE, y, m3=0.4)
         for strip in node_m2.each():
             box = strip.bbox()
             if box.width() >= 500:
@@ -366,7 +289,7 @@ def switch_row(d, bank, block, tracks, collector):
     y_dev = collector["vss"] - WIRE / 2 - 0.7 - 2.9
     order = [3, 1, 0, 2, 4]
     gap = 1.6
-    widths = {bit: d.cells[f"sw{bank['weights'][bit]}"].dbbox().width() for bit in order}
+    widths = {bit: d.load(f"sw{bank['weights'][bit]}").dbbox().width() for bit in order}
     x = centre - (sum(widths.values()) + gap * (len(order) - 1)) / 2
     busy = sorted(tracks.values())
 
@@ -386,7 +309,7 @@ def switch_row(d, bank, block, tracks, collector):
     first = None
     for bit in order:
         name = f"sw{bank['weights'][bit]}"
-        box = d.cells[name].dbbox()
+        box = d.load(name).dbbox()
         boxes = d.m1_boxes(name)
         strips = sorted((b for b in boxes if b.height() > 1.5), key=lambda b: b.center().x)
 
@@ -453,19 +376,6 @@ def switch_row(d, bank, block, tracks, collector):
     return gates, t_y, rail_y, (first, last)
 
 
-def rail(d, y, x1, x2):
-    """p+ tap strip under m1, across the whole cell."""
-    d.rect("tap", x1, y - 0.25, x2, y + 0.25, whole=True)
-    d.rect("psdm", x1 - 0.125, y - 0.375, x2 + 0.125, y + 0.375, whole=True)
-    count = int((x2 - x1 - 0.4) / 0.5)
-    start = (x1 + x2) / 2 - count * 0.25
-    for i in range(count + 1):
-        d.rect("licon", start + i * 0.5 - 0.085, y - 0.085, start + i * 0.5 + 0.085, y + 0.085, whole=True)
-        d.rect("mcon", start + i * 0.5 - 0.085, y - 0.085, start + i * 0.5 + 0.085, y + 0.085, whole=True)
-    d.rect("li", x1, y - 0.17, x2, y + 0.17, whole=True)
-    d.rect("m1", x1, y - 0.2, x2, y + 0.2, whole=True)
-
-
 def build(node, gds):
     bank = BANKS[node]
     name = f"pb_capbank{node}"
@@ -487,7 +397,7 @@ def build(node, gds):
         d.rect("m2", -x - 0.16, t_y[bit] - 0.16, x + 0.16, t_y[bit] + 0.16, whole=True)
         d.label("m2", f"t{bit}", 0, t_y[bit])
     span = max(ends_p[1], ends_n[1]) + 0.5
-    rail(d, rail_y, -span, span)
+    d.rail("vss", rail_y, -span, span)
 
     # ports on their metal
     x_block = unit_origin(0, block[1])[0] + MIDDLE
@@ -511,9 +421,8 @@ def main():
     specs = {"mim": ("cap_mim_m3_1", {"w": UNIT, "l": UNIT})}
     for bank in BANKS.values():
         for weight in bank["weights"]:
-            specs[f"sw{weight}"] = ("nfet_01v8", {"w": SWITCH_W, "l": SWITCH_L, "nf": weight, "guard": 0,
-                                                  "topc": 0, "botc": 1})
-    gds = magic_devices(specs)
+            specs[f"sw{weight}"] = mos(("nfet_01v8", SWITCH_W, SWITCH_L, weight), "bottom")
+    gds = magic_devices(specs, WORK)
     for node in BANKS:
         build(node, gds)
 

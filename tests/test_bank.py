@@ -1,43 +1,18 @@
-import os
-import pathlib
-import re
-import subprocess
-import sys
-
 import numpy as np
 import pytest
 
 import benchdata
+from test_post import figures as post_figures, fails as post_fails
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 CODES = np.arange(32)
 
 
-def run_post(folder):
-    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "benches/post/bank.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
 def figures(folder):
-    result = run_post(folder)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        assert match, f"not a figure line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
+    return post_figures("bank", folder)[0]
 
 
 def fails(folder, message):
-    result = run_post(folder)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert re.search(message, result.stderr), result.stderr
+    return post_fails("bank", folder, message)
 
 
 def write_banks(folder, cap1, cap2, sign=1):

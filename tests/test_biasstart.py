@@ -1,17 +1,11 @@
 import math
-import os
-import pathlib
-import re
-import subprocess
-import sys
 
 import numpy as np
 import pytest
 
 import benchdata
+from test_post import figures as post_figures, fails as post_fails
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
-FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 
 IB = 19.5e-6
 IDD = 180e-6
@@ -19,32 +13,12 @@ STEP = 5e-9
 TAU = 1e-6
 
 
-def run_post(folder, **env):
-    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    if folder is not None:
-        environment["SIGNOFF_DIR"] = str(folder)
-    environment.update(env)
-    return subprocess.run([sys.executable, "benches/post/biasstart.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
 def figures(folder, ramp="100n"):
-    result = run_post(folder, SIGNOFF_RAMP=ramp)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        assert match, f"not a figure line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values, result.stderr
+    return post_figures("biasstart", folder, SIGNOFF_RAMP=ramp)
 
 
 def fails(folder, message, **env):
-    result = run_post(folder, **env)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert re.search(message, result.stderr), result.stderr
+    return post_fails("biasstart", folder, message, **env)
 
 
 def write_record(folder, ramp=100e-9, stop=12e-6, change=None):

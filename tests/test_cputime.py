@@ -10,9 +10,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import cputime  # noqa: E402
 
 
-def make_run(folder, start, seconds):
+def make_run(folder, start, seconds, log="run.log"):
     folder.mkdir(parents=True)
-    for offset, name in ((0, "run.sp"), (1, "run.log.cmd"), (seconds, "run.log")):
+    for offset, name in ((0, "run.sp"), (1, log + ".cmd"), (seconds, log)):
         path = folder / name
         path.write_text("x\n")
         os.utime(path, (start + offset, start + offset))
@@ -22,11 +22,12 @@ def test_runs_and_time_per_bench_and_fault(tmp_path):
     make_run(tmp_path / "spec" / "hd3" / "tt", 1000, 120)
     make_run(tmp_path / "spec" / "hd3" / "ss_cold", 5000, 300)
     make_run(tmp_path / "spec" / "tune" / "tt_temp_85", 2000, 20)
+    make_run(tmp_path / "spec" / "model" / "ss_cold", 3000, 150, log="command.log")
     make_run(tmp_path / "faults" / "no_startup" / "run" / "spec" / "startup" / "tt_ramp_100n", 100, 45)
     (tmp_path / "faults" / "layout_only").mkdir(parents=True)
 
     rows, faults = cputime.tally(tmp_path)
-    assert rows == {"hd3": [2, 420.0, 300.0], "tune": [1, 20.0, 20.0]}
+    assert rows == {"hd3": [2, 420.0, 300.0], "tune": [1, 20.0, 20.0], "model": [1, 150.0, 150.0]}
     assert faults == {"no_startup": [1, 45.0, 45.0], "layout_only": [0, 0.0, 0.0]}
 
 

@@ -215,9 +215,18 @@ def test_cutoff_of_ngspice_rc():
 
 
 def test_cutoff_interpolates_in_log_frequency():
-    freq = np.array([1e5, 1e6, 1e7])
-    response = 10 ** (np.array([0.0, 0.0, -10.0]) / 20)
+    # a level that falls on a straight line in log frequency through the crossing
+    freq = np.array([1e5, 1e6, 1e7, 1e8])
+    response = 10 ** (np.array([0.0, 0.0, -10.0, -20.0]) / 20)
     assert meas.cutoff(freq, response) == pytest.approx(2e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("per_decade, tolerance", [(100, 2e-6), (40, 3e-5)])
+def test_cutoff_between_sweep_points_is_curved(per_decade, tolerance):
+    # The straight line between two points is about 1.3e-4 off at 100 a decade and 8e-4 at 40.
+    freq = benchdata.log_sweep(1e4, 1e8, per_decade)
+    for fc in (7.65e6, 9.93e6, 12.79e6):
+        assert meas.cutoff(freq, benchdata.biquad(freq, fc)) == pytest.approx(fc, rel=tolerance)
 
 
 def test_cutoff_rejects():

@@ -1,6 +1,5 @@
 """Settling time of the bias cell's four outputs and its supply current after the supply ramp."""
 
-import os
 
 import numpy as np
 
@@ -48,12 +47,7 @@ def settle_time(time, data, ramp_end, hold=2e-6, floor=5e-6, spread=0.05, drift=
 
 
 def measure():
-    ramp = os.environ.get("SIGNOFF_RAMP")
-    if not ramp:
-        raise meas.MeasureError("SIGNOFF_RAMP is not set")
-    ramp_end = meas.spice_number(ramp)
-    if ramp_end <= 0:
-        raise meas.MeasureError(f"ramp {ramp} is not positive")
+    ramp_end = meas.ramp_end()
 
     time, data = meas.read_wrdata(meas.run_file("biasstart.dat"), OUTPUTS + ["idd"])
     settle, reason = settle_time(time, data, ramp_end)

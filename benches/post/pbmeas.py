@@ -273,6 +273,25 @@ def _crossing(freq, level, index):
     return logf[index] + fraction * (logf[index + 1] - logf[index])
 
 
+def _quadratic_crossing(freq, level, index):
+    """Like _crossing, from the parabola through three neighbouring points in log frequency.
+
+    Its error falls as the cube of the point spacing, so 100 points a decade place a Butterworth
+    cutoff within 1e-6, where the straight line between two points is 1e-4 off.
+    """
+    first = index if index + 2 < len(level) else index - 1
+    if first < 0:
+        return _crossing(freq, level, index)
+    x = np.log10(freq[first:first + 3])
+    a, b, c = np.polyfit(x - x[1], level[first:first + 3], 2)
+    roots = np.roots([a, b, c]) + x[1] if a != 0 else np.array([-c / b + x[1]])
+    low, high = math.log10(freq[index]), math.log10(freq[index + 1])
+    inside = [root.real for root in np.atleast_1d(roots) if abs(root.imag) < 1e-12 and low <= root.real <= high]
+    if len(inside) != 1:
+        return _crossing(freq, level, index)
+    return inside[0]
+
+
 def cutoff(freq, response):
     """First frequency where |response| falls 3.0103 dB below its value at the lowest frequency."""
     _check_sweep(freq)
@@ -280,7 +299,7 @@ def cutoff(freq, response):
     below = np.nonzero(level <= 0)[0]
     if len(below) == 0:
         raise MeasureError(f"no -3 dB point below {freq[-1]:.4g} Hz")
-    return 10 ** _crossing(freq, level, below[0] - 1)
+    return 10 ** _quadratic_crossing(freq, level, below[0] - 1)
 
 
 def code_cutoffs(paths, column="h"):
@@ -334,6 +353,17 @@ def loop_margin(freq, loop):
 
 
 # Start-up
+
+def ramp_end():
+    """End of the run's supply ramp in seconds, from signoff's SIGNOFF_RAMP."""
+    ramp = os.environ.get("SIGNOFF_RAMP")
+    if not ramp:
+        raise MeasureError("SIGNOFF_RAMP is not set")
+    value = spice_number(ramp)
+    if value <= 0:
+        raise MeasureError(f"ramp {ramp} is not positive")
+    return value
+
 
 def settle_time(time, data, ramp_end, hold=20e-6, cm_tolerance=0.03, bias_floor=0.25,
                 bias_spread=0.05, idd_tolerance=0.02):

@@ -1,6 +1,5 @@
 """Settling time of the filter after the supply ramp."""
 
-import os
 
 import pbmeas as meas
 
@@ -9,12 +8,7 @@ COLUMNS = ["cm1", "cm2", "vcm", "b1", "b2", "b3", "b4", "idd"]
 
 
 def measure():
-    ramp = os.environ.get("SIGNOFF_RAMP")
-    if not ramp:
-        raise meas.MeasureError("SIGNOFF_RAMP is not set")
-    ramp_end = meas.spice_number(ramp)
-    if ramp_end <= 0:
-        raise meas.MeasureError(f"ramp {ramp} is not positive")
+    ramp_end = meas.ramp_end()
 
     time, data = meas.read_wrdata(meas.run_file("startup.dat"), COLUMNS)
     settle, reason = meas.settle_time(time, data, ramp_end)
