@@ -201,3 +201,91 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - Row cm_stability at every corner (bench cmloop).
      - yes
 
+   * - R21
+     - The master integrator of the tuning loop integrates its own input offset with V_i. About
+       3.3 mV sigma against 50 mV is 6.5% sigma of G / C, so many mismatch samples would land
+       outside the cutoff window.
+     - serious
+     - A chopper crosses the master's inputs and outputs at T / 2, with T = 100 ns and the chop on
+       a rising edge of a 20, 40 or 80 MHz reference.
+     - The loop's cutoff in 30 mismatch samples at tt (tuning loop, not built yet).
+     - no, tuning loop
+   * - R22
+     - A tuner with its own pb_bias differs from the filter by about 1.3% sigma in G, from the gm
+       devices' threshold mismatch.
+     - serious
+     - The master takes a fifth output of the filter's own pb_bias.
+     - The loop's cutoff in 30 mismatch samples at tt, each bias cell drawn independently (tuning
+       loop, not built yet).
+     - no, tuning loop
+   * - R23
+     - Node 1 built from two node-2 banks in parallel is 3.8 pF short of its C_0, so Q moves from
+       0.87 to 0.79 over the codes and the first step is 2.6%.
+     - serious, had that option been taken
+     - Two parameter-free bank cells, pb_capbank1 and pb_capbank2, each with its own fixed count,
+       chosen on the extracted banks. Node 1's bit k is 2^(k+1) units and node 2's is 2^k units of
+       one MIM unit.
+     - Rows trim_span, trim_step and cutoff on the extracted banks (signoff/lpf.toml). Rows
+       bank_inl1 and bank_inl2 (signoff/bank.toml).
+     - yes
+   * - R24
+     - A master at the string's vdd / 2 common mode sits at 0.855 V at 1.71 V, where its tails keep
+       about 18 mV at ff, 85 C.
+     - serious
+     - A unity-gain amplifier holds the string's midpoint at vcm.
+     - The headroom replica bench on the tuner at the crossings (tuning loop, not built yet).
+     - no, tuning loop
+   * - R25
+     - fc C2 falls 1.8% from code 0 to code 31, so a master copying C2 aims 1.0% high at code 0
+       and 0.8% low at code 31.
+     - moderate
+     - The master's fixed part is sized from the filter's own fc(k), so fc(k) C_m(k) is flat.
+     - The loop's cutoff at -40, 27 and 85 C at every corner (tuning loop, not built yet).
+     - no, tuning loop
+   * - R26
+     - A reset code of 16 puts the cutoff outside the window at every corner, and a reset in
+       mid-run moved the code of a filter that passes signal.
+     - minor
+     - Reset sets the filter's code to 13 and clears the SAR. The filter's code changes only when
+       a run ends.
+     - The logic bench's reset in mid-run and the reset test in Icarus (tuning loop, not built
+       yet).
+     - no, tuning loop
+   * - R27
+     - The loop clamps at code 0 at ss_cold and at 31 at ff_hot, so a comparator stuck in one
+       direction passes there.
+     - minor
+     - The loop row also runs at -40 and 85 C at every corner, where tt's codes lie inside the
+       array.
+     - The loop rows and the planted fault in the tuner's circuit (tuning loop, not built yet).
+     - no, tuning loop
+   * - R28
+     - A whole-circuit loop bench of about 8 us at a 0.5 ns step costs 9 to 14 CPU minutes a
+       corner, while CI already ran about 37 minutes.
+     - moderate
+     - The loop bench stops the clock at done and measures a copy of the filter by AC. CI was
+       brought under its time first: the trim search and the 32-code sweeps set codes with alter,
+       and the offset, start-up, HD3 and function transients were cut to what their figures need.
+     - .ci/run wall time and each bench's runs and time, in the README. The tuner's own benches
+       are timed when they are built.
+     - yes for CI time, no for the tuning loop
+   * - R29
+     - The kit's MIM model has no bottom-plate capacitance, so a switched unit's met3 plate, which
+       stays on the node through an off switch, was missing from the schematic banks. With it the
+       span falls to 24.7%.
+     - serious
+     - The banks are drawn and extracted, and the fixed counts are chosen again on the extracted
+       banks.
+     - Rows trim_span and trim_step at every corner on the extracted banks.
+     - yes
+   * - R30
+     - The model's tanh limit was fitted to the cell's curvature at signal level, 256 uA at tt,
+       while the cell clips at 144 uA, so the model's HD3 at 600 mVpp was 3.6 dB optimistic at
+       ss_cold.
+     - moderate
+     - The model's current is I_p tanh(u (1 + c_3 u^2 + c_5 u^4)) with u = G y / I_p, I_p the
+       cell's plateau and c_3, c_5 fitted below 3/4 of it, so the curve follows the cell's DC
+       curve to its plateau.
+     - The datasheet's HD3 against amplitude, with a transistor point at 600 mVpp at every
+       corner.
+     - yes

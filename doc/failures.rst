@@ -180,3 +180,106 @@ transfer from a lowpass of its input with no differentiation, which let that run
 next tone at ss_cold still stalled on the bank's inner nodes, which carry no current at code 0.
 The datasheet's model transients run with Gear integration, which gives the same HD3 at tt within
 0.001 dB, and the model's usage notes ask for it.
+
+Bias currents that rang from step to step
+-----------------------------------------
+The first start-up bench of the drawn pb_bias read each output current through a 0 V source.
+After the 100 ns ramp those currents alternated by about 1% from one time step to the next, and
+the last sample differed from the 100 us ramp's value by 1.7% at ff_hot. The trapezoidal rule
+leaves a source's branch current ringing when it feeds a capacitive node. The bench now runs
+with Gear integration, which gives both ramps the same current within 0.01%. The offset bench
+reads its supply and reference currents through 0 V sources as well, and averages them over its
+last 0.5 us, which removes the same ringing.
+
+A bias cell drawn with a wide empty band
+----------------------------------------
+The first floorplan of pb_bias put the resistor strips in a band of their own between the NMOS row
+and the PMOS mirror. The mirror row, 82 um long, sets the width, so about 40% of the 5343 um2 was
+empty. The strips now sit beside the gm array at the NMOS row's height (4501 um2), and the
+layout script stops if a metal-3 vertical would have to cross them.
+
+An antenna check that passed an empty cell
+------------------------------------------
+Magic's load command makes a new empty cell when the name is not in the GDS, and antennacheck
+finds nothing on an empty cell. The check first asks the GDS for its cell list and fails when the
+cell is missing, and it also fails when the extraction holds no MOSFET. Plain antennacheck only
+marks violations as feedback areas; it prints them only in debug mode, and then on standard error,
+so the script reads both streams and fails when the feedback count and the printed violations
+disagree.
+
+Trim bank with metal-3 slivers
+------------------------------
+The first bank drawing kept its vss sheet 0.3 um from the MIM plates, while metal 3 wider than
+3 um needs 0.4 um, and the union of two cut-out boxes left slivers under the minimum area. Each
+plate now has one rectangular cut-out at 0.4 um, with coordinates rounded to the grid.
+
+Trim bank bowed by coupling between bits
+----------------------------------------
+In the first extracted bank the capacitance against code bowed by 0.21 of a step. Bottom plates
+and tracks of different bits coupled to each other, and such a coupling adds capacitance only
+while exactly one of the two bits is on, so the single-bit steps summed to 0.44 of a step more
+than the full step. A metal-3 strip now separates every two units, the tracks are narrower on a
+wider pitch, and a vss track runs between collector tracks. The departure fell to 0.10 to 0.17
+of a step.
+
+Floating strips that LVS did not see
+------------------------------------
+The vias of the p half of a bank were mirrored twice, so its node metal-2 strips floated. LVS
+passed, because metal with no device is not compared, but the extraction held unnamed nets that
+coupled every bit, and the departure from a straight line rose to 0.29 of a step. The via
+coordinates were mended, and an extracted bank must now hold no unnamed net.
+
+Trim span that followed the cap corner
+--------------------------------------
+With vss strips between the units, about 10% of each node's C0 was wiring to vss, which does not
+follow the MIM's corner while the step does. The span then read 25.32% at ss_cold and 24.87% at
+ff_hot, under its row. The strips between units and the metal-2 under the plates were handed to
+the node, so the ratio of step to C0 no longer moves with the corner.
+
+Cutoff out of reach at ss_cold with the 8.26 um unit
+----------------------------------------------------
+Handing the strips to the node couples each unit's bottom plate to the node by about 17 fF, which
+switches with the unit, so the node-2 step grew from 140 to 157 fF. Holding the step at 2.18% of
+C0 then needed 11% more C0, and the whole filter sat 13% low: the trim landed on code 5 at tt and
+code 0 gave only 8.7 MHz at ss_cold, under the cutoff row. The one MIM unit of the banks and of
+the benches' ADC load was made smaller (7.7 um), so the unit with its coupling is again about
+140 fF.
+
+A model curve that could not hold both ends
+-------------------------------------------
+The model cell's current was I_max tanh(G y / I_max), with I_max fitted below 3/4 of the cell's
+plateau. The fit gave 256 uA at tt while the cell clips at 144 uA, so at 600 mVpp the model's HD3
+was 3.5 dB optimistic at ss_cold, and at 300 mVpp it was 0.9 to 2.4 dB pessimistic. With the
+plateau taken exactly and only a cubic term fitted, the knee still sat 2.5% of the plateau soft at
+ss_cold, where the cells work at 600 mVpp. The curve now takes the plateau exactly and fits a
+cubic and a quintic term together with the linear one, in one weighted least-squares solve. A
+slope at zero taken by finite differences had given a plain tanh a small negative quintic, which
+the check for a curve that folds back would refuse, so the linear term is fitted with the others.
+
+Bank bits whose first steps were too large
+------------------------------------------
+With a 1 um slot in the node's metal-2 sheet around each bit's track, every track coupled to the
+sheet along its whole length, which weighs most on the bits with few units. Node 2's bit 0 stepped
+1.6% over the mean step, and the filter's first step sat 1% over what the span allowed. Slots of
+1.3 um take sheet from under the centre columns, where the small bits sit, and bring node 1's
+worst unit step to 1.0006 of its mean. Slots of 1.6 um went too far: the small bits lost and bit 3
+gained, so the filter's 7 to 8 step read 2.27% while the bank's own linearity row still passed.
+
+Cutoff set by node 1 alone
+--------------------------
+The first estimate of the fixed counts took the cutoff as following 1 / sqrt(C1 C2) and put the
+span at 25.07% for 89 and 30 fixed units, where the bench read 25.33%. Near Q = 0.707 the -3 dB
+frequency follows C1 alone, because C2's effects on w0 and on Q cancel there. Node 1's count sets
+the span and the step, and node 2's count sets the peaking.
+
+Bias headroom lost to the drawn cascodes
+----------------------------------------
+With pb_bias extracted, the headroom row read 43.9 mV at ss_cold against its 50 mV. The drawn
+NMOS cascodes xmnc1 and xmnc2 were two 4 um fingers each where the schematic had one 8 um finger,
+and the narrow fingers need about 8 mV more Vgs, so the gm devices' drains fell by 12 mV. Making
+the triode devices that set ncasc narrower (1.1 um) gave 63.4 mV at ss_cold, but the crossing fast
+and hot at 1.71 V then read 44.0 mV on xmnc2, whose drain is pgate: raising ncasc takes from the
+cascode's own room what it gives the gm devices. The sum of the two margins grows only with a lower
+overdrive in the cascodes, so they became four 4 um fingers (16 um), and the triode devices went
+to 1.35 um to share the room. On the extracted cell the smallest margin then reads 68.1 mV at
+ss_cold, 67.2 mV fast and hot at 1.71 V and 61.4 mV with ss transistors and low passives.

@@ -20,8 +20,9 @@ Each cell (pb_gm) is a folded cascode with low-threshold NMOS inputs at 0.9 V co
 input device has its own tail source and the degeneration resistor joins the two sources, so the
 resistor carries only signal current and costs no headroom. A differential-difference pair
 (pb_cmfb) holds each cell's outputs at vcm through part of the PMOS folding sources, with a low
-loop gain: K is 0.6 mS per cell at tt (one cell on the schematic, outputs held at 0.89 and
-0.91 V). With equal cells the gain is G1/G2 = 0 dB, and C1 = 2 C2 gives
+loop gain. K, a cell's common-mode output current per volt of common-mode error, is 0.6 mS at tt
+when taken from one schematic cell with its outputs held at 0.89 and 0.91 V, and 762 uS when the
+model bench takes it from the extracted cell's common-mode output admittance at 1 kHz. With equal cells the gain is G1/G2 = 0 dB, and C1 = 2 C2 gives
 Q = 0.707 with w0 = 1.414 G / C2.
 
 ## Pins
@@ -93,7 +94,17 @@ Each block's shortest bench was also run at the crossings of the
 specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the
 transistors); doc/crossings.md holds those figures.
 
-## Drawn core
+## Drawn cells
+
+Every leaf cell of the filter is drawn by a short script in layout/ and extracted by Magic with its
+wiring capacitance in every filter run. Each script takes its devices from Magic's own generators,
+places them by hand and draws the wires itself, with no maze routing. Each drawn cell also has a
+configuration of its own (gm.toml, bias.toml, bank.toml) with DRC in the kit's KLayout deck and
+Magic's full rules, LVS against its subcircuit, and one row on the cell alone. `make antenna` runs
+Magic's antenna check (antennacheck on the cell's flat extraction, with the kit's ratios from
+Magic's technology file) on every drawn cell, and CI fails on any violation. DRAWN_CELLS_TEXT
+
+### pb_gm
 
 layout/pb_gm.py draws one pb_gm with its pb_cmfb, flat, in one cell of 9324 um2. Every device comes
 from Magic's own generators; the script places them by hand and draws the wires itself. Each row
@@ -108,8 +119,8 @@ half mirrors the other about the vertical axis.
 | Devices | As drawn |
 |---|---|
 | Input pair xm1p, xm1n | Common centroid, ABBA over BAAB in two rows of two-finger units, one dummy device at each row end |
-| Tails, sinks and reference diode | One row of fingers, interdigitated, the diode on the axis, dummies at both ends. The tails balance exactly; the sinks' centroid is 1/6 of a drain pitch off the axis |
-| Folding sources | One row: the fixed sources interdigitated in the middle, the steered sources in two mirrored groups at the row ends, dummies at both ends |
+| Tails, sinks and reference diode | One row of fingers, interdigitated, the diode on the axis, dummies at both ends. The tails and the sinks balance exactly |
+| Folding sources | One row: the fixed sources interdigitated in the middle, the steered sources in two mirrored groups at the row ends, dummies at both ends. The fixed sources' centroids sit 0.1 of a drain pitch either side of the axis |
 | Degeneration | Two equal 5.73 um strips with smid joined on the axis, a dummy strip outside each |
 | Lead MIMs | Mirrored about the axis, both bottom plates on smid |
 | CMFB pairs | Each pair drawn as one a1 a2 a2 a1 device; the two pairs mirror each other but are not interleaved |
@@ -120,14 +131,82 @@ nearer the vdd rail; outp and outn carry 21.3 and 21.2 fF, and s1p and s1n 47.5 
 
 ![pb_gm layout](doc/pb_gm_layout.png)
 
+### pb_bias
+
+layout/pb_bias.py draws pb_bias flat in one cell. The gm devices sit on the axis in one row of
+two-finger units, a dummy, four units of xmn2, the two units of xmn1, four units of xmn2 and a
+dummy, so both centroids lie on the axis. The resistor is four vertical 5.73 um strips of
+l = 13.4 um beside that row (a dummy, xr1, xr2, a dummy), at the degeneration's width and
+orientation, with rmid joining the bottom heads as smid does in pb_gm. The PMOS mirror is one row
+of 36 fingers of w = 6 um and l = 2 um under the vdd rail, with a dummy at each end. Its drains run
+from the axis outward with xmp3 on the axis, so every unit's centroid lies on the axis. The 6 um
+finger is set by xmp3, which at 12 um would get a lone finger that cannot share a drain strip. The
+PMOS cascodes sit in the row below the mirror, and the start-up and cascode bias devices at the
+right-hand end of the NMOS and PMOS rows. Every dummy has all its terminals on vss or vdd, so LVS
+drops it and the subcircuit lists none.
+
+signoff/bias.toml holds one row on the cell alone, bias_startup: with each output into a copy of
+a cell's reference diode, every output current within 5% of the four outputs' mean and of its
+final value, and the supply current within 2% of its final value, within 10 us of the end of a
+100 ns and of a 100 us supply ramp. The bench (biasstart) runs with Gear integration, because under
+the trapezoidal rule the sensed currents ring from step to step. The start-up fault, planted in the
+schematic and the drawing together, reads as never settled there at every corner and ramp.
+
+![pb_bias layout](doc/pb_bias_layout.png)
+
+### Trim banks
+
+Each node has its own bank cell, pb_capbank1 for node 1 and pb_capbank2 for node 2, drawn by one
+script, layout/pb_capbank.py. Every MIM of both banks and of the benches' ADC load is one 7.7 um
+unit (sky130_fd_pr__cap_mim_m3_1), and every switched unit has its own nfet_01v8 switch of
+w = 2 um, l = 0.15 um to vss. Node 2's bit k is 2^k units and node 1's is 2^(k+1) units, so
+C1 = 2 C2 holds with one unit.
+
+| Cell | Fixed units per side | Switched units per side | LSB |
+|---|---|---|---|
+| pb_capbank1 | 90 | 62 | 2 units |
+| pb_capbank2 | 31 | 31 | 1 unit |
+
+The p and n arrays sit side by side, mirrored about the axis, with one switch device per bit in a
+row under each array. Within an array each bit's units are placed in common centroid, the fixed
+units around them and one ring of dummy units outside, whose top plates are shorted to their
+bottom plates on vss. The bottom plates (metal 3) face the switches and the top plates (metal 4)
+the node. The metal-3 strips between units and the metal-2 sheet under the plates belong to the
+node, so the coupling of each bottom plate to the node switches with its unit. That keeps the ratio
+of step to C0 the same over the cap corner: the extracted node-1 bank reads 2.2255, 2.2235 and
+2.2306% at tt, ss_cold and ff_hot. Each bit's track runs in a 1.3 um slot of that sheet, which
+keeps the coupling of the tracks from weighing on the small bits.
+
+About 9% of node 1's C0 and 7% of node 2's (with the ADC's 17 units) is capacitance that is not
+MIM, over the 5% the plan set, and about 10% of each step is too. Because both shares are alike the
+ratio stays flat, and the trim rows hold at every corner, so this is kept.
+
+The bank's own row, in signoff/bank.toml, is its linearity on the extracted cell: one side's
+capacitance at each of the 32 codes from its admittance at 10 MHz, and the largest departure from
+the straight line through codes 0 and 31 in units of one step (at most 0.25). The fixed counts were
+chosen on the extracted banks in the filter. The span row needs a per-code increment of at least
+2.151% of C0 and the step row at most 2.2%, so a linear bank can never give 25.5% of span with a
+step under 2.17%, and the counts centre the two rows in that window instead. Near Q = 0.707 the
+-3 dB frequency follows C1 alone, so node 1's count sets the span and the step and node 2's sets
+the peaking. One node-1 unit moves the span by about 0.19%, which is coarser than the window's
+room: 91 units fail the span at ss_cold, and 90 leave the trimmed cutoff about 1.8% above the
+middle of the window (code 14 at tt). A unit of about 7.78 um would centre it by estimate; that
+was not run.
+
+![pb_capbank1 layout](doc/pb_capbank1_layout.png)
+
+![pb_capbank2 layout](doc/pb_capbank2_layout.png)
+
 ## Behavioural model
 
 models/ holds a Verilog-A model of the filter for system simulation, compiled by OpenVAF (`make
 models` writes build/models/pb_gm_va.osdi and pb_capbank_va.osdi). It is continuous-time and uses
 no event functions.
 
-Each transconductor (pb_gm_va) pushes a differential current I_max tanh(G y / I_max) into its
-outputs, where y follows the input difference v through (1 + s tau) / (1 + s / 2 pi f_p). The pole
+Each transconductor (pb_gm_va) pushes a differential current I_p tanh(u (1 + c_3 u^2 + c_5 u^4))
+into its outputs, with u = G y / I_p, where y follows the input difference v through
+(1 + s tau) / (1 + s / 2 pi f_p). I_p is the cell's current plateau, so the model clips where the
+cell clips, and c_3 and c_5 shape the knee so the curve follows the cell's DC curve up to it. The pole
 f_p is fixed at 1 GHz and tau is signed, so the model carries the cell's small lag or lead at
 10 MHz without an unstable pole. Each output has a capacitance C_o to vss, the two outputs share a
 conductance g_o / 2 (g_o per side for a differential signal, none for the common mode), and each
@@ -146,13 +225,15 @@ biased by pb_bias as in the filter:
 | C_i | Input admittance in the same run |
 | g_o, C_o | Output admittance at 10 MHz, outputs driven purely differentially |
 | K | Output admittance at 1 kHz, outputs driven purely in common mode |
-| I_max | DC sweep of the differential input, tanh fitted where the current is below 3/4 of its plateau |
-| C_0, C_u, R_on | Each bank's admittance at 10 MHz at codes 0 and 31, with the sizes that pb_lpf_open places |
+| I_p, c_3, c_5 | DC sweep of the differential input: I_p is the plateau, and c_3 and c_5 come from a weighted least-squares fit of atanh(I / I_p) against odd powers of the input below 3/4 of the plateau |
+| C_0, C_u, R_on | Each bank cell's admittance at 10 MHz at codes 0 and 31 |
 | Supply current | The bias cell's and four times one cell's, at the operating point |
 
-I_max is fitted to the curvature of the cell's DC curve at the filter's signal levels, which sets
-HD3. The cell itself clips harder, at its folding-branch current (the plateau, printed as
-model.plateau_ua), so the model is not meant for overload. The bench then runs the transistor
+The fit fails on a negative c_3 or c_5, which would fold the curve back, and on a curve more than
+1% of the plateau away from the cell below 3/4 of the plateau. The bench prints the largest
+departure over the whole sweep as model.curve_err_pct. The datasheet puts a transistor HD3 point
+at 600 mVpp beside the model's curve at every corner. The bench then runs the transistor
+filterThe bench then runs the transistor
 filter and the model filter with the same source and ADC load at all 32 codes and prints the worst
 cutoff error (model.fc_err_pct), the error at the code the trim search picks at 27 C and 1.8 V,
 and the model's cutoff at every code. It fails on any negative element other than tau. Each
@@ -164,7 +245,7 @@ A deck uses the model like this (the values of one corner included from models/c
 .include models/corners/tt.spice
 .include models/pb_lpf_model.spice
 xlpf inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf_model
-+ g={g} tau={tau} fp={fp} imax={imax} go={go} co={co} ci={ci} k={k}
++ g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 .control
 pre_osdi build/models/pb_gm_va.osdi build/models/pb_capbank_va.osdi
@@ -185,51 +266,94 @@ line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 signoff/pending.
 
 ```
-make layout     # draws pb_gm from layout/pb_gm.py into build/layout/pb_gm.gds
-make            # the main benches (tune, function, hd3, noise, power) at tt, on the extracted pb_gm
+make layout     # draws every cell from its script in layout/ into build/layout/
+make antenna    # Magic's antenna check on every drawn cell; any violation fails
+make            # the main benches (tune, function, hd3, noise, power) at tt, on the extracted cells
 make test       # the measurement code's tests, then signoff run on every configuration in signoff/
 make crossings  # each block's shortest bench at the crossings, written to doc/crossings.md
-make layout-png # doc/pb_gm_layout.png from the built GDS
+make layout-png # doc/CELL_layout.png of every drawn cell from the built GDS
 make replica    # the headroom bench's replica devices, after any change to the cells
 make models     # the Verilog-A model, compiled by OpenVAF into build/models/
 make datasheet RUN=build/signoff/lpf RUN_NAME="..."   # doc/datasheet.md from one sign-off run
+python3 benches/cputime.py build/signoff/lpf         # runs and single-threaded time of each bench
 ```
 
-`bash .ci/run` installs the packages the project uses, builds the layout and calls `make test`.
-Two whole CI runs on clean clones, with an empty HOME and CI=true, took 1787 s (commit e52c7cd)
-and 2214 s (commit ab9b89b, which only drops an unused import) of wall time on 8 cores. In the
-second, the filter's rows took 1351 s and its three planted circuit faults 785 s, a time set by the
-start-up fault, since the faults run in parallel. CI therefore runs at or over the 30 minutes it
-aims at. The rows are bound by the cores. Their single-threaded runs add up to about 9900 s in the
-second run (read from each run folder's file times): the 90 offset samples take 2400 s, start-up
-1800 s, HD3 1200 s, tune 1200 s, trim 1000 s and the model bench 960 s.
+`bash .ci/run` installs the packages the project uses, builds the layout, runs the antenna check
+and calls `make test`. CI_RUN_TEXT
+
+## CPU time
+
+Every bench runs its circuit single-threaded, and signoff runs the benches' corners and samples in
+parallel. Most of the time went to transients longer than their figures need and to reloading the
+circuit for each trial code, so the benches were cut as follows, each without touching the
+circuit or a row's conditions:
+
+- The trim search and the 32-code sweeps set the trim pins and the supply with alter on their
+  sources instead of alterparam and reset, which reloaded the whole circuit for every code.
+- The trim search reads fc(13), guesses the code from a cutoff that goes as 1 / (1 + 0.0218 k),
+  and walks one code at a time until fc(k) is at or above 10 MHz and fc(k + 1) below it, which is
+  the code the bisection found, in about three trials instead of six.
+- The cutoff is read from a parabola through the three sweep points around the -3 dB crossing,
+  so the trim bench needs 100 points a decade instead of 400. The straight line between two points
+  read every cutoff low by up to 0.08% at the tune bench's 40 points a decade.
+- Offset runs 2 us from power-up (5 us before) and start-up 32 us after the ramp (40 us), both with
+  steps of up to 50 ns. HD3 runs 1 us of settling and a 1 us window at 1 ns steps (2 us and 2 us at
+  0.25 ns), and the function bench 1.5 us and 1 us (3 us and 2 us). Power and headroom run 2.5 and
+  2 us (5 us).
+
+Each bench was run before and after at tt on one netlist, with pb_gm extracted and the bias cell
+and banks still schematics (`signoff sim signoff/lpf.toml BENCH --corner tt`, HD3 also at
+ss_cold and ff_hot):
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| tune | code, cutoff at 1.71 / 1.8 / 1.89 V (MHz), drift at -40 / 85 C (%) | 13, 9.9513 / 9.9733 / 9.9904, 1.9581 / -2.359 | the same with the bisection's read-out; 9.9747 at 1.8 V from the parabola |
+| trim | span, largest step (%) | 25.163, 2.1729 | 25.163, 2.1735 (400 points a decade read with the parabola also give 2.1735) |
+| function | mask (dB) | 0.44653 | 0.44653 |
+| hd3 | HD3 at tt / ss_cold / ff_hot (dBc) | -50.093 / -45.189 / -53.853 | -50.094 / -45.190 / -53.854 |
+| noise | output noise (uVrms) | 199.93 | 199.93 |
+| offset | 3 sigma of 30 samples (mV), smallest branch (uA) | 14.992, 115.127 | 14.992, 115.127 |
+| power | supply power (mW) | 4.8027 | 4.8027 |
+| startup | settled after 100 ns / 100 us (us) | 0.24 / 0.04 | 0.24 / 0.04 |
+| cmloop | worst phase margin (degrees) | 56.893 | 56.893 |
+| headroom | smallest margin (mV) | 83.201 | 83.103 |
+
+Function at 1 ns steps read 0.48 dB in place of 0.45 dB, so it stays at 0.5 ns. Only the
+headroom figure moved by more than its last digit: the filter's nodes still drift by 0.1 mV
+between 2 and 5 us.
+
+CPU_TABLE_TEXT
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank, and the top level pb_lpf with pb_lpf_open |
-| layout/ | The script that draws pb_gm with Magic's device generators, and the script that renders it |
-| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), the headroom bench's generated replica devices, and the crossing runs |
+| cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank1, pb_capbank2, and the top level pb_lpf with pb_lpf_open |
+| layout/ | One script per drawn cell (pb_gm.py, pb_bias.py, and pb_capbank.py for both banks) with Magic's device generators, the antenna check and the script that renders a cell |
+| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), the headroom bench's generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
 | benches/post/ | The measurement code that turns each bench's data into its figures, the model's characterisation code, and the replica generator |
-| benches/model/ | The model bench: block decks of pb_gm and pb_capbank, the transistor and model filters at every code, and the script that runs them |
+| benches/model/ | The model bench: block decks of pb_gm and the two banks, the transistor and model filters at every code, and the script that runs them |
 | models/ | The Verilog-A transconductor and trim bank, the model filter subcircuit, and each corner's values (models/corners/, generated) |
-| signoff/ | The sign-off configurations (lpf.toml for the filter, gm.toml for the drawn pb_gm), the locked limits (an exact copy) and the pending list |
+| signoff/ | The sign-off configurations (lpf.toml for the filter, gm.toml, bias.toml and bank.toml for the drawn cells), the locked limits (exact copies of lpf.limits.toml and tune.limits.toml) and the pending list |
 | tests/ | Tests of the measurement code; tests/cases/ holds the inputs the project wrote for them, tests/faults/ the planted faults |
-| doc/ | The design review table, the design failures met so far, the crossing runs and the layout picture |
+| doc/ | The datasheet, the design review table, the design failures met so far, the crossing runs and the layout pictures |
 
 The benches are the ones the limits file names (tune, trim, function, hd3, noise, offset, power,
-cmloop, startup, and model, a command bench in benches/model/), gmcell and gmphase, which print the phase of one cell's G at 10 MHz (biased by
-pb_bias, and by a poly resistor from vdd), and headroom. pb_lpf is one instance of pb_lpf_open,
-which brings out each node's common-mode sense and each cell's supply. The cmloop bench uses it to
-break both cells' common-mode sense of a node with one injection, and the offset bench to read
-each cell's folding-branch current from its own supply current, so no bench probes a device
-inside the extracted pb_gm. The headroom bench drives a copy of every device at the node voltages
-of the running filter, because the extracted cell's devices cannot be probed.
+cmloop, startup, and model, a command bench in benches/model/), gmcell and gmphase, which print
+the phase of one cell's G at 10 MHz (biased by pb_bias, and by a poly resistor from vdd), headroom,
+and the drawn cells' own benches, bank (each bank's capacitance at every code) and biasstart
+(pb_bias alone from a supply ramp). pb_lpf is pb_bias and one instance of pb_lpf_open, which brings
+out each node's common-mode sense, each cell's reference input and each cell's supply. The cmloop
+bench uses it to break both cells' common-mode sense of a node with one injection, and the offset
+bench to read each cell's reference through a 0 V source and its folding-branch current from its
+own supply current, so no bench probes a device inside an extracted cell. The headroom bench
+drives a copy of every device at the node voltages of the running filter, because the extracted
+cells' devices cannot be probed.
 
-Four planted faults are [[fault]] entries that sign-off applies to a copy: the damping cell's
-inputs crossed (must fail function_tt), the start-up device wired to the wrong node (must fail
-startup at both ramps and every corner), both degeneration halves drawn and netlisted at half
+Five planted faults are [[fault]] entries that sign-off applies to a copy: the damping cell's
+inputs crossed (must fail function_tt), the start-up device wired to the wrong node in pb_bias's
+schematic and layout together (must fail startup at both ramps and every corner in lpf.toml, and
+bias_startup in bias.toml), both degeneration halves drawn and netlisted at half
 length (must fail model_trim, the model's cutoff at the trimmed code, which the model only sees
 through its characterisation) and one pair of input fingers drawn onto the other folding node
-(must fail LVS).
+(must fail LVS in gm.toml).
