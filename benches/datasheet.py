@@ -492,6 +492,7 @@ def read_benches(runs, corner, conditions, rows):
     """Every figure of one corner that its bench runs hold."""
     figures = {"name": corner, "model_folder": runs.folder("model", corner)}
     figures["model_values"] = read_model_values(runs.file("model", corner, "model_params.spice"))
+    figures["vdd"] = conditions["vdd"]
     figures["curve_err_pct"] = runs.figure("model", corner, "curve_err_pct", "command.log")
 
     # trim codes of the benches that search
@@ -514,7 +515,7 @@ def read_benches(runs, corner, conditions, rows):
     # cutoff against code
     figures["table"] = read_model_table(runs.file("model", corner, "model_table.csv"))
     figures["model_error"] = modelfit.worst_error(figures["table"]["error_pct"])
-    figures["step_pct"] = meas.largest_step_pct(figures["table"]["transistors"])
+    figures["step_pct"] = runs.value("trim_step", corner, "%")
 
     # cutoff after trim and against temperature, code held
     figures["cutoff"] = [runs.value("cutoff", where_text(corner, (("temp", 27), ("vdd", supply))), "MHz")
@@ -983,12 +984,18 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
 
     text.append("## Output common mode and power")
     text.append("The common mode is averaged over the last 1 us of the hd3 bench's 2 MHz tone at 300 mVpp. The "
-                "supply power is the idle power of the whole filter with its bias.")
+                "supply power is the idle power of the whole filter with its bias, which the power bench measures "
+                "at tt, where the specification sets its limit. The row below it gives the model bench's supply "
+                "current (the bias cell's and four times one cell's, at the operating point) times the corner's "
+                "supply at every corner.")
     text.append(table(["Figure"] + names, [
         corner_row(corners, "Output common mode (V)", lambda c: f"{c['output_cm']:.3f}"),
         corner_row(corners, "Node 1 common mode (V)", lambda c: f"{c['node1_cm']:.3f}"),
         corner_row(corners, "Supply power (mW)",
                    lambda c: f"{c['power']:.2f}" if c["power"] is not None else f"not run ({power_reason})"),
+        corner_row(corners, "Supply current times supply, model bench (mA, V, mW)",
+                   lambda c: f"{1e3 * c['model_values']['idd']:.2f} at {number_text(c['vdd'])} V, "
+                             f"{1e3 * c['model_values']['idd'] * c['vdd']:.2f}"),
     ]))
     text.append(caption(measured, run_name))
 

@@ -121,7 +121,7 @@ def write_run(run, corner="tt", code=13, fc_hz=10e6, noise_density=20e-9, extrac
     rows = [("cutoff", f"{corner} temp=27 vdd={vdd}", fc_hz / 1e6, "MHz") for vdd in ("1.71", "1.8", "1.89")]
     rows += [("drift", f"{corner} temp=-40", 2.0, "%"), ("drift", f"{corner} temp=85", -2.0, "%"),
              ("gain", corner, -0.08, "dB"), ("noise", corner, noise_uv, "uV"), ("hd3", corner, -50, "dBc"),
-             ("output_cm", corner, 0.9, "V"), ("power", corner, 4.8, "mW"),
+             ("output_cm", corner, 0.9, "V"), ("power", corner, 4.8, "mW"), ("trim_step", corner, 2.19, "%"),
              ("offset", f"{corner}, 3sigma of 3 samples", mean - 3 * sigma, "mV"),
              ("offset", f"{corner}, 3sigma of 3 samples", mean + 3 * sigma, "mV")]
     write_values(run / "spec" / "values.csv", rows)
@@ -202,8 +202,12 @@ def test_whole_corner_reads(tmp_path):
     assert figures["offset"]["worst"] == pytest.approx(np.mean(OFFSETS) + 3 * np.std(OFFSETS, ddof=1))
     assert figures["power"] == 4.8
     assert figures["model_error"] == (pytest.approx(0.1), 0)
-    assert figures["step_pct"] == pytest.approx(2.2, abs=1e-3)
+    # the trim bench's own figure, not the model table's 2.2
+    assert figures["step_pct"] == pytest.approx(2.19)
     assert figures["curve_err_pct"] == pytest.approx(0.29)
+    # the corner's supply, for the model bench's supply power
+    assert figures["vdd"] == 1.8
+    assert figures["model_values"]["idd"] == pytest.approx(2.67e-3)
 
 
 def test_power_is_left_out_where_the_row_has_no_corner(tmp_path):

@@ -38,61 +38,75 @@ Q = 0.707 with w0 = 1.414 G / C2.
 ## Results
 
 Every filter figure below comes from the sign-off run of `signoff run signoff/lpf.toml` inside
-one CI run of commit e52c7cd on a clean clone (2026-12-21), with the kit's models at each corner:
+one CI run of commit 8fa2dbd on a clean clone (2026-12-21), with the kit's models at each corner:
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
-85 C, low). That run ended SIGNOFF PASS. The four transconductors are the drawn pb_gm, extracted
-by Magic with its wiring capacitance (no wire resistance). pb_bias and pb_capbank are still
-schematics with estimated wire loads. The sign-off table words every row as "met on the
-schematic", although each run's netlist holds the extracted pb_gm. The trim code is found by each
-bench at 27 C and 1.8 V and then held; it came out as 13 at tt, 0 at ss_cold and 31 at ff_hot.
-doc/datasheet.md is generated from the same run and gives the figures per corner with their
-curves, the model's 32-code table and the model's records of HD3 against amplitude and frequency.
+85 C, low). That run ended SIGNOFF PASS. Every leaf is drawn and extracted by Magic with its wiring
+capacitance (no wire resistance): the four transconductors are the drawn pb_gm, and pb_bias,
+pb_capbank1 and pb_capbank2 are their drawn cells. Only the model rows read "met on the schematic"
+in the sign-off table, because the model bench is a command of the project's own. The trim code is
+found by each bench at 27 C and 1.8 V and then held; it came out as 14 at tt, 0 at ss_cold and 31
+at ff_hot. doc/datasheet.md is generated from the same run and gives the figures per corner with
+their curves, the model's 32-code table and the model's records of HD3 against amplitude and
+frequency.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.42 | 0.36 | 0.29 |
-| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.95 / 9.97 / 9.99 | 9.90 / 9.92 / 9.94 | 10.18 / 10.21 / 10.23 |
-| Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 1.96 / -2.36 | 1.71 / -2.14 | 2.22 / -2.23 |
-| Passband gain at 1 MHz (dB) | within 0.5 | -0.08 | -0.09 | -0.10 |
-| Trim span (%) | at least 25 | 25.17 | 25.19 | 25.17 |
-| Largest trim step (%) | at most 2.2 | 2.174 | 2.177 | 2.172 |
-| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.1 | -45.2 | -53.9 |
-| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 15.0 | 15.5 | 14.5 |
-| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 200 | 186 | 204 |
+| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.54 | 0.15 | 0.24 |
+| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.92 / 9.94 / 9.95 | 10.08 / 10.10 / 10.12 | 10.26 / 10.28 / 10.30 |
+| Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 2.04 / -2.31 | 1.72 / -2.16 | 2.23 / -2.32 |
+| Passband gain at 1 MHz (dB) | within 0.5 | -0.08 | -0.09 | -0.09 |
+| Trim span (%) | at least 25 | 25.21 | 25.18 | 25.23 |
+| Largest trim step (%) | at most 2.2 | 2.182 | 2.176 | 2.186 |
+| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.1 | -45.4 | -53.9 |
+| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 18.7 | 19.3 | 18.1 |
+| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 200 | 187 | 204 |
 | Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.900 | 0.898 | 0.901 |
 | Node 1 common mode with the same tone (V) | printed only | 0.900 | 0.897 | 0.901 |
 | Supply power (mW) | at most 6 | 4.80 | | |
-| Common-mode loop phase margin, worst case (degrees) | at least 45 | 56.9 | 61.0 | 54.5 |
-| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.24 / 0.04 | 0.34 / 0.05 | 0.19 / 0.03 |
-| Passband peaking (dB) | stretch 0.3 | 0.004 | 0.008 | 0.001 |
+| Common-mode loop phase margin, worst case (degrees) | at least 45 | 56.9 | 60.9 | 54.8 |
+| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.25 / 0.04 | 0.34 / 0.05 | 0.19 / 0.03 |
+| Passband peaking (dB) | stretch 0.3 | 0.007 | 0.012 | 0.003 |
 | Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
-| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 115.1 | 72.9 | 169.3 |
-| Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 83.2 | 55.0 | 70.5 |
-| Model cutoff against the transistors, worst of the 32 codes (%) | within 3 | +0.032 | +0.026 | +0.034 |
-| Model cutoff against the transistors at the trimmed code (%) | printed only | +0.020 | +0.020 | +0.017 |
-| Model cutoff at the trimmed code (MHz) | 9.5 to 10.5 at tt (project row) | 9.977 | | |
+| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 123.3 | 80.6 | 178.1 |
+| Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 89.0 | 68.1 | 70.6 |
+| Model cutoff against the transistors, worst of the 32 codes (%) | within 3 | -0.155 | +0.154 | +0.174 |
+| Model cutoff against the transistors at the trimmed code (%) | printed only | +0.035 | +0.020 | +0.017 |
+| Model cutoff at the trimmed code (MHz) | 9.5 to 10.5 at tt (project row) | 9.942 | | |
 
 The worst common-mode case at every corner is node 2 at code 0 with the ADC's capacitors removed,
 which a floating or switched-off sampling capacitor gives the loop. The headroom figure is set by
-pb_bias's gm devices at ss_cold. Four devices of pb_bias are meant to run in triode (the cascode
+pb_bias's gm devices (xmn2) at ss_cold and by the CMFB tails at tt and ff_hot. Four devices of pb_bias are meant to run in triode (the cascode
 bias's triode devices and the start-up sense switch), and the headroom bench lists them apart.
 
-The drawn cell has its own sign-off, `signoff run signoff/gm.toml` in the same CI run, which ends
-SIGNOFF PASS: no DRC error in the kit's KLayout deck or in Magic's full
-rules, an LVS match against pb_gm with pb_cmfb under it, and the planted layout fault caught.
+Each drawn cell has its own sign-off in the same CI run, `signoff run signoff/gm.toml`,
+`signoff/bias.toml` and `signoff/bank.toml`, and each ended SIGNOFF PASS: no DRC error in the
+kit's KLayout deck or in Magic's full rules, an LVS match against the cell's subcircuit, the cell's
+own row at every corner, and the planted faults of gm.toml and bias.toml caught. The figures below
+come from those runs, on the extracted cells.
 
-| Figure of the drawn pb_gm (extracted) | Limit | tt | ss_cold | ff_hot |
+| Figure of a drawn cell (extracted) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Phase of G at 10 MHz, reference from vdd through a kit poly resistor (degrees) | within 0.2 | 0.02 | -0.16 | 0.15 |
-| Area (um2) | | 9324 | | |
-| Extracted wiring capacitance, sum over nets (fF) | | 848 | | |
+| pb_gm: phase of G at 10 MHz, reference from vdd through a kit poly resistor (degrees) | within 0.2 | 0.02 | -0.16 | 0.15 |
+| pb_bias: settled after a 100 ns / 100 us ramp, each output into a copy of a cell's reference diode (us) | at most 10 | 0.11 / 0.00 | 0.13 / 0.00 | 0.09 / 0.00 |
+| pb_capbank1: largest departure from the line through codes 0 and 31 (step) | at most 0.25 | 0.105 | 0.094 | 0.116 |
+| pb_capbank1: C0 per side (pF) and step (fF) | | 12.29, 273.6 | 13.87, 308.5 | 10.83, 241.5 |
+| pb_capbank2: largest departure from the line through codes 0 and 31 (step) | at most 0.25 | 0.077 | 0.068 | 0.085 |
+| pb_capbank2: C0 per side (pF) and step (fF) | | 4.325, 136.0 | 4.872, 153.4 | 3.818, 120.0 |
+
+| Drawn cell | Area (um2) | Extracted wiring capacitance, sum over nets (fF) | Magic antenna violations |
+|---|---|---|---|
+| pb_gm | 9324 | 848 | 0 |
+| pb_bias | 4501 | 539 | 0 |
+| pb_capbank1 | 56747 | 4621 | 0 |
+| pb_capbank2 | 30778 | 2141 | 0 |
 
 The model rows compare the Verilog-A filter, with every value characterised at the same corner on
-the extracted pb_gm, against the transistor filter at the same code, temperature and supply. HD3
-misses its stretch goal at ss_cold. signoff/pending, which CI prints, is empty.
-Each block's shortest bench was also run at the crossings of the
-specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives against the
-transistors); doc/crossings.md holds those figures.
+the extracted cells, against the transistor filter at the same code, temperature and supply. HD3
+misses its stretch goal at ss_cold. signoff/pending, which CI prints, holds one row: the tuning
+loop, which is not built yet (its locked limits are already copied to signoff/tune.limits.toml).
+Each block's shortest bench was also run at the crossings of the specification's ranges (slow and
+cold, fast and hot at 1.71 V, and the passives against the transistors) on the extracted cells;
+doc/crossings.md holds those figures.
 
 ## Drawn cells
 
@@ -102,7 +116,7 @@ places them by hand and draws the wires itself, with no maze routing. Each drawn
 configuration of its own (gm.toml, bias.toml, bank.toml) with DRC in the kit's KLayout deck and
 Magic's full rules, LVS against its subcircuit, and one row on the cell alone. `make antenna` runs
 Magic's antenna check (antennacheck on the cell's flat extraction, with the kit's ratios from
-Magic's technology file) on every drawn cell, and CI fails on any violation. DRAWN_CELLS_TEXT
+Magic's technology file) on every drawn cell, and CI fails on any violation.
 
 ### pb_gm
 
@@ -126,7 +140,7 @@ half mirrors the other about the vertical axis.
 | CMFB pairs | Each pair drawn as one a1 a2 a2 a1 device; the two pairs mirror each other but are not interleaved |
 
 The PMOS and NMOS cascodes and the small bias devices have no dummies. In the extraction of the
-same CI run, the wiring of fn carries 59.7 fF against 56.7 fF on fp, because one folding track runs
+CI run above, the wiring of fn carries 59.7 fF against 56.7 fF on fp, because one folding track runs
 nearer the vdd rail; outp and outn carry 21.3 and 21.2 fF, and s1p and s1n 47.5 and 47.8 fF.
 
 ![pb_gm layout](doc/pb_gm_layout.png)
@@ -173,12 +187,13 @@ units around them and one ring of dummy units outside, whose top plates are shor
 bottom plates on vss. The bottom plates (metal 3) face the switches and the top plates (metal 4)
 the node. The metal-3 strips between units and the metal-2 sheet under the plates belong to the
 node, so the coupling of each bottom plate to the node switches with its unit. That keeps the ratio
-of step to C0 the same over the cap corner: the extracted node-1 bank reads 2.2255, 2.2235 and
-2.2306% at tt, ss_cold and ff_hot. Each bit's track runs in a 1.3 um slot of that sheet, which
+of step to C0 the same over the cap corner: the extracted node-1 bank reads 2.2255, 2.2236 and
+2.2306% at tt, ss_cold and ff_hot (bank bench in the CI run above). Each bit's track runs in a 1.3 um slot of that sheet, which
 keeps the coupling of the tracks from weighing on the small bits.
 
-About 9% of node 1's C0 and 7% of node 2's (with the ADC's 17 units) is capacitance that is not
-MIM, over the 5% the plan set, and about 10% of each step is too. Because both shares are alike the
+By estimate from the extracted wiring, about 9% of node 1's C0 and 7% of node 2's (with the ADC's
+17 units) is capacitance that is not MIM, over the 5% the plan set, and about 10% of each step is
+too. Because both shares are alike the
 ratio stays flat, and the trim rows hold at every corner, so this is kept.
 
 The bank's own row, in signoff/bank.toml, is its linearity on the extracted cell: one side's
@@ -279,7 +294,10 @@ python3 benches/cputime.py build/signoff/lpf         # runs and single-threaded 
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout, runs the antenna check
-and calls `make test`. CI_RUN_TEXT
+and calls `make test`. A whole CI run on a clean clone of commit 8fa2dbd, with an empty HOME and CI=true, took 791 s of
+wall time on 8 cores (2026-12-21): the filter's rows took 531 s and its three planted circuit
+faults 136 s, and the drawn cells' three configurations about 1 minute together. Earlier runs, with
+only pb_gm drawn, took 1787 to 2312 s.
 
 ## CPU time
 
@@ -322,7 +340,33 @@ Function at 1 ns steps read 0.48 dB in place of 0.45 dB, so it stays at 0.5 ns. 
 headroom figure moved by more than its last digit: the filter's nodes still drift by 0.1 mV
 between 2 and 5 us.
 
-CPU_TABLE_TEXT
+The runs of the same CI run, read from each run folder's first and last file by
+`python3 benches/cputime.py build/signoff/lpf` (8 runs at once on 8 cores, so each run's time
+includes its share of the machine's contention):
+
+| Bench | Runs | Single-threaded time (s) | Longest run (s) | Limit (minutes) |
+|---|---|---|---|---|
+| offset | 90 | 1097 | 20 | 5 |
+| trim | 3 | 492 | 190 | 20 |
+| model | 3 | 440 | 164 | 20 |
+| tune | 18 | 400 | 30 | 5 |
+| function | 3 | 302 | 103 | 10 |
+| startup | 6 | 278 | 71 | 10 |
+| hd3 | 3 | 266 | 91 | 10 |
+| cmloop | 3 | 128 | 54 | 5 |
+| noise | 3 | 60 | 30 | 5 |
+| headroom | 3 | 49 | 19 | 5 |
+| power | 1 | 14 | 14 | 5 |
+| gmcell | 3 | 7 | 3 | 5 |
+| rows, total | 139 | 3533 | | |
+| fault no_startup | 6 | 180 | 54 | |
+| fault degeneration_half | 1 | 122 | 122 | |
+| fault damping_polarity | 1 | 94 | 94 | |
+| faults, total | 8 | 396 | | |
+
+The drawn cells' own benches (gmphase, biasstart, bank) add 20 s over 12 runs, and the
+bias.toml fault 12 s. Every bench's limit is at least three times its longest run here. The same
+rows took about 9900 s in the earlier CI run with only pb_gm drawn, read the same way.
 
 ## Layout of the repository
 
