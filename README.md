@@ -104,9 +104,9 @@ The model rows compare the Verilog-A filter, with every value characterised at t
 the extracted cells, against the transistor filter at the same code, temperature and supply. HD3
 misses its stretch goal at ss_cold. signoff/pending, which CI prints, holds one row: the tuning
 loop, which is not built yet (its locked limits are already copied to signoff/tune.limits.toml).
-Each block's shortest bench was also run at the crossings of the specification's ranges (slow and
-cold, fast and hot at 1.71 V, and the passives against the transistors) on the extracted cells;
-doc/crossings.md holds those figures.
+Each block's shortest bench, and the trim bench for the banks' two rows, was also run at the
+crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives
+against the transistors) on the extracted cells; doc/crossings.md holds those figures.
 
 ## Drawn cells
 
@@ -285,7 +285,7 @@ make layout     # draws every cell from its script in layout/ into build/layout/
 make antenna    # Magic's antenna check on every drawn cell; any violation fails
 make            # the main benches (tune, function, hd3, noise, power) at tt, on the extracted cells
 make test       # the measurement code's tests, then signoff run on every configuration in signoff/
-make crossings  # each block's shortest bench at the crossings, written to doc/crossings.md
+make crossings  # each block's shortest bench and trim at the crossings, written to doc/crossings.md
 make layout-png # doc/CELL_layout.png of every drawn cell from the built GDS
 make replica    # the headroom bench's replica devices, after any change to the cells
 make models     # the Verilog-A model, compiled by OpenVAF into build/models/
