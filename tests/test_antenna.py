@@ -68,8 +68,8 @@ def test_empty_output_fails():
 # extraction
 
 def test_mosfets_counted_apart_from_other_devices():
-    assert antenna.mosfets((CASES / "mosfets.ext").read_text()) == 2
-    assert antenna.mosfets((CASES / "no_mosfet.ext").read_text()) == 0
+    assert antenna.mosfets((CASES / "mosfets_ext.txt").read_text()) == 2
+    assert antenna.mosfets((CASES / "no_mosfet_ext.txt").read_text()) == 0
 
 
 def test_missing_gds_fails_before_magic(tmp_path):
