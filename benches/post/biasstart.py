@@ -1,6 +1,5 @@
 """Settling time of the bias cell's four outputs and its supply current after the supply ramp."""
 
-
 import numpy as np
 
 import pbmeas as meas

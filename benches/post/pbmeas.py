@@ -284,9 +284,10 @@ def _quadratic_crossing(freq, level, index):
         return _crossing(freq, level, index)
     x = np.log10(freq[first:first + 3])
     a, b, c = np.polyfit(x - x[1], level[first:first + 3], 2)
-    roots = np.roots([a, b, c]) + x[1] if a != 0 else np.array([-c / b + x[1]])
+    # np.roots drops a zero leading coefficient, so a straight line gives its one root
+    roots = np.roots([a, b, c]) + x[1]
     low, high = math.log10(freq[index]), math.log10(freq[index + 1])
-    inside = [root.real for root in np.atleast_1d(roots) if abs(root.imag) < 1e-12 and low <= root.real <= high]
+    inside = [root.real for root in roots if abs(root.imag) < 1e-12 and low <= root.real <= high]
     if len(inside) != 1:
         return _crossing(freq, level, index)
     return inside[0]
