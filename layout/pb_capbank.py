@@ -12,8 +12,10 @@ WORK = os.path.join(OUT, "pb_capbank")
 
 # MIM unit from the generator, in its own frame: capm from 0.2, bottom plate (m3) from 0, top plate
 # (m4) from 0.395, and the bottom plate's own m4 strip beside the top plate.
-# The 7.7 um unit makes a node-2 step, its MIM and its coupling to the node strips, 136 fF at tt.
-UNIT = 7.7
+# The 7.77 um unit makes a node-2 step, its MIM and its coupling to the node strips, 138 fF at tt.
+# It puts code 31 at -40 C on ff_hot's process and code 0 at 85 C on ss_cold's about 1.7% inside
+# the cutoff window, so a loop that trims at any temperature stays within reach.
+UNIT = 7.77
 CAPM = (0.2, UNIT + 0.2)
 PLATE_X = UNIT + 1.86
 PLATE_Y = UNIT + 0.4
@@ -40,12 +42,16 @@ TRACK = 0.8
 WIRE = 0.4
 TRACK_W = 0.2
 
-# Per node: bit weights in units, fixed units, and the switched block (rows, and the contents of its
-# two centre columns, row by row from the bottom; every other column holds one bit).
+# Per node: bit weights in units, fixed units, the width of the top-plate straps, and the switched
+# block (rows, and the contents of its two centre columns, row by row from the bottom; every other
+# column holds one bit).
+# Node 1's straps are wider than node 2's. Over the fixed units they couple to the vss sheet in
+# the row gaps, which adds to node 1's C0 and hardly to its step. That lowers the increment per
+# code by about 0.15%, a finer setting between the span and step rows than one fixed unit (1.1%).
 BANKS = {
-    1: {"weights": [2, 4, 8, 16, 32], "fixed": 90, "rows": 8,
+    1: {"weights": [2, 4, 8, 16, 32], "fixed": 90, "rows": 8, "strap": 6.8,
         "centre": [(2, 2), (2, 2), (1, 1), (0, "fix"), ("fix", 0), (1, 1), (2, 2), (2, 2)]},
-    2: {"weights": [1, 2, 4, 8, 16], "fixed": 31, "rows": 4,
+    2: {"weights": [1, 2, 4, 8, 16], "fixed": 31, "rows": 4, "strap": 4.6,
         "centre": [(2, 2), (1, "fix"), (0, 1), (2, 2)]},
 }
 # bits of the block's columns, from the axis outward; "c" is a centre column
@@ -171,7 +177,7 @@ def on_node(role):
     return role != "dummy"
 
 
-def draw_half(d, grid, block, side):
+def draw_half(d, bank, grid, block, side):
     d.side = side
     r0, c0, rows, cols = block
     nrows, ncols = len(grid), len(grid[0])
@@ -255,6 +261,7 @@ def draw_half(d, grid, block, side):
         d.rect("m2", x - TRACK_W / 2, y_end, x + TRACK_W / 2, y_top)
 
     # top plates: each column's run of node units joined on m4, the runs joined across the centre gap
+    half = bank["strap"] / 2
     gap_row = r0 + rows // 2 - 1
     y_gap = unit_origin(gap_row, 0)[1]
     strap = (y_gap + PLATE_Y + 0.35, y_gap + PITCH_Y - 0.35)
@@ -268,9 +275,9 @@ def draw_half(d, grid, block, side):
         x, _ = unit_origin(0, c)
         low = min(unit_origin(run[0], c)[1] + UNIT / 2, strap[0])
         high = max(unit_origin(run[-1], c)[1] + UNIT / 2, strap[1])
-        d.rect("m4", x + MIDDLE - 2.3, low, x + MIDDLE + 2.3, high)
+        d.rect("m4", x + MIDDLE - half, low, x + MIDDLE + half, high)
         columns.append(x)
-    d.rect("m4", columns[0] + MIDDLE - 2.3, strap[0], columns[-1] + MIDDLE + 2.3, strap[1])
+    d.rect("m4", columns[0] + MIDDLE - half, strap[0], columns[-1] + MIDDLE + half, strap[1])
 
     # dummies: top plate onto the bottom plate's own strip, so both plates are vss and LVS drops them
     for r in range(nrows):
@@ -386,7 +393,7 @@ def build(node, gds):
 
     rows = []
     for side in (-1, 1):
-        tracks, collector, strap = draw_half(d, grid, block, side)
+        tracks, collector, strap = draw_half(d, bank, grid, block, side)
         rows.append((side, switch_row(d, bank, block, tracks, collector), strap))
 
     # trim pins: each t track from the p switch to the n switch, labelled on the axis

@@ -542,3 +542,41 @@ def test_gmcell_rejects(tmp_path):
     fails("gmcell", tmp_path, "outside the sweep")
     benchdata.write_wrdata(tmp_path / "gmcell.dat", "frequency", [1e3, 1e9], {"y": [1.0, 2.0]})
     fails("gmcell", tmp_path, "no column g")
+
+
+# reach
+
+def write_reach(folder, fc0, fc31):
+    freq = benchdata.log_sweep(1e4, 1e8, 100)
+    for code, fc in ((0, fc0), (31, fc31)):
+        benchdata.write_wrdata(folder / f"reach_{code:02d}.dat", "frequency", freq,
+                               {"h": benchdata.biquad(freq, fc)})
+
+
+@pytest.mark.parametrize("fc0, fc31", [(10.6e6, 9.4e6), (9.4e6, 10.6e6)])
+def test_reach(tmp_path, fc0, fc31):
+    write_reach(tmp_path, fc0, fc31)
+    values, _ = figures("reach", tmp_path)
+    assert list(values) == ["fc0_mhz", "fc31_mhz"]
+    assert values["fc0_mhz"] == pytest.approx(fc0 / 1e6, rel=2e-4)
+    assert values["fc31_mhz"] == pytest.approx(fc31 / 1e6, rel=2e-4)
+
+
+def test_reach_half_gain(tmp_path):
+    freq = benchdata.log_sweep(1e4, 1e8, 100)
+    write_reach(tmp_path, 12e6, 8e6)
+    benchdata.write_wrdata(tmp_path / "reach_31.dat", "frequency", freq,
+                           {"h": 0.5 * benchdata.biquad(freq, 8e6)})
+    values, _ = figures("reach", tmp_path)
+    assert values["fc31_mhz"] == pytest.approx(8, rel=2e-4)
+
+
+def test_reach_rejects(tmp_path):
+    write_reach(tmp_path, 12e6, 8e6)
+    (tmp_path / "reach_31.dat").unlink()
+    fails("reach", tmp_path, "reach_31.dat: No such file")
+    freq = benchdata.log_sweep(1e4, 1e8, 100)
+    benchdata.write_wrdata(tmp_path / "reach_31.dat", "frequency", freq, {"h": np.ones(len(freq)) + 0j})
+    fails("reach", tmp_path, "code 31: no -3 dB point")
+    (tmp_path / "reach_00.dat").write_text(" frequency h h\n1e4 1 0\n1e5 x 0\n")
+    fails("reach", tmp_path, "reach_00.dat line 3")
