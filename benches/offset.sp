@@ -44,12 +44,12 @@ cref vcm 0 10p
 rsigp ref inp 500
 rsign ref inn 500
 
-* trim pins, code applied with 1 ns edges once the supply is up
-vt0 code0 0 pwl(0 0 100n 0 101n {bit0*vdd})
-vt1 code1 0 pwl(0 0 100n 0 101n {bit1*vdd})
-vt2 code2 0 pwl(0 0 100n 0 101n {bit2*vdd})
-vt3 code3 0 pwl(0 0 100n 0 101n {bit3*vdd})
-vt4 code4 0 pwl(0 0 100n 0 101n {bit4*vdd})
+* trim pins high through power-up, code applied with 1 ns edges 0.5 us after the ramp
+vt0 code0 0 pwl(0 0 100n {vdd} 600n {vdd} 601n {bit0*vdd})
+vt1 code1 0 pwl(0 0 100n {vdd} 600n {vdd} 601n {bit1*vdd})
+vt2 code2 0 pwl(0 0 100n {vdd} 600n {vdd} 601n {bit2*vdd})
+vt3 code3 0 pwl(0 0 100n {vdd} 600n {vdd} 601n {bit3*vdd})
+vt4 code4 0 pwl(0 0 100n {vdd} 600n {vdd} 601n {bit4*vdd})
 rt0 code0 t0 1k
 rt1 code1 t1 1k
 rt2 code2 t2 1k

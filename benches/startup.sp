@@ -18,12 +18,12 @@ cref vcm 0 10p
 rsigp ref inp 500
 rsign ref inn 500
 
-* trim pins, code applied with 1 ns edges once the supply is up
-vt0 code0 0 pwl(0 0 {ramp} 0 {ramp+1n} {bit0*vdd})
-vt1 code1 0 pwl(0 0 {ramp} 0 {ramp+1n} {bit1*vdd})
-vt2 code2 0 pwl(0 0 {ramp} 0 {ramp+1n} {bit2*vdd})
-vt3 code3 0 pwl(0 0 {ramp} 0 {ramp+1n} {bit3*vdd})
-vt4 code4 0 pwl(0 0 {ramp} 0 {ramp+1n} {bit4*vdd})
+* trim pins high through power-up, code applied with 1 ns edges 0.5 us after the ramp
+vt0 code0 0 pwl(0 0 {ramp} {vdd} {ramp+500n} {vdd} {ramp+501n} {bit0*vdd})
+vt1 code1 0 pwl(0 0 {ramp} {vdd} {ramp+500n} {vdd} {ramp+501n} {bit1*vdd})
+vt2 code2 0 pwl(0 0 {ramp} {vdd} {ramp+500n} {vdd} {ramp+501n} {bit2*vdd})
+vt3 code3 0 pwl(0 0 {ramp} {vdd} {ramp+500n} {vdd} {ramp+501n} {bit3*vdd})
+vt4 code4 0 pwl(0 0 {ramp} {vdd} {ramp+500n} {vdd} {ramp+501n} {bit4*vdd})
 rt0 code0 t0 1k
 rt1 code1 t1 1k
 rt2 code2 t2 1k

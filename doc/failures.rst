@@ -283,3 +283,18 @@ cascode's own room what it gives the gm devices. The sum of the two margins grow
 overdrive in the cascodes, so they became four 4 um fingers (16 um), and the triode devices went
 to 1.35 um to share the room. On the extracted cell the smallest margin then reads 68.1 mV at
 ss_cold, 67.2 mV fast and hot at 1.71 V and 61.4 mV with ss transistors and low passives.
+
+Floating bottom plates after power-up
+-------------------------------------
+The power-up benches held the trim pins low through the supply ramp and loaded the code at its
+end. Every off switch then left its unit's bottom plate floating, and the plates followed their
+node up to about 0.85 V. When a later code closed those switches, their charge landed on the node:
+code 0 through power-up and code 31 at 0.7 us took node 1's common mode 356 mV below vcm at tt
+(358 mV at ss_cold, 353 mV at ff_hot) and the output's 332 mV. Every switch is now on from the
+start of the ramp until 0.5 us after its end, so every plate starts at vss, and then the first code
+loads move either node by at most 6.1 mV at any corner (codeload bench). Holding the pins high
+only until the ramp ends is not enough. With code 0 at the end of the ramp, the code 31 load at
+0.7 us still took node 1 350 mV low at tt, because the plates that opened while the filter was
+starting followed their node up. At ss_cold, whose filter starts last, code 0 at 0.3 us after the
+ramp left 99 mV at a code 31 load at 1.1 us, and code 0 at 0.4 us after the ramp left 5.1 mV.
+Every power-up bench now follows the same rule.
