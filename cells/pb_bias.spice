@@ -77,8 +77,16 @@ xmpcout4 ib4 pcasc psrcout4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 a
 * start-up
 * Both cascode biases are fed from pgate, so pulling pgate low starts every branch at once.
 * With xmstart removed the cell stays off after a supply ramp, so keep leakage paths off ngate and pgate.
-* 0.5 uA standing current
-xmpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pull-up, 0.55 uA standing current
+* Four devices of l = 5 in series in place of one of l = 20, whose bin has a negative Pclm at ss
+* that BSIM4's parameter check rejects. The 4 to 8 um bin is valid at every corner.
+* triode, upper three of the stack, 0.1 to 0.2 V each
+xmpulla pull1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* triode
+xmpullb pull2 vss pull1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* triode
+xmpullc pull3 vss pull2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmpulld kick vss pull3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * triode switch, holds kick below 10 mV once ngate is up
 xmsense kick ngate vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstart pgate kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

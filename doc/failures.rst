@@ -283,3 +283,49 @@ cascode's own room what it gives the gm devices. The sum of the two margins grow
 overdrive in the cascodes, so they became four 4 um fingers (16 um), and the triode devices went
 to 1.35 um to share the room. On the extracted cell the smallest margin then reads 68.1 mV at
 ss_cold, 67.2 mV fast and hot at 1.71 V and 61.4 mV with ss transistors and low passives.
+
+Start-up pull-up on an invalid model at ss
+------------------------------------------
+The start-up pull-up of pb_bias was one pfet_01v8 of w = 0.42 um and l = 20 um. That size falls in
+the kit's bin for 0.42 to 0.55 um of width and 8 to 20.2 um of length (pshort_model.41), whose
+Pclm is negative at ss. BSIM4's parameter check stops a run on it, but the sign-off's ngspice
+set-up turns the check off (ng_nomodcheck), so every ss run of the cell used the invalid model
+without a word. No single device in a valid bin gives this current. 0.42 um is the narrowest
+width, and at that width a length under 8 um gives at least 2.5 times the W/L. The 0.55 to 1 um
+bin is valid, but a device of w = 0.6 um and l = 20 um draws 0.73 uA at tt, and the 1 to 3 um bin
+has the same fault as the old one (Pclm = -0.0088 at ss for w = 1 um). The pull-up is now four
+devices of w = 0.42 um and l = 5 um in series (xmpulla to xmpulld), in the 4 to 8 um bin, with the
+gate area and the current of the old one. Three devices of l = 7 um, or two of w = 0.6 um and
+l = 14 um, were also valid at every corner, at 0.52 and 0.51 uA at tt. The upper three devices of
+the stack run in triode at 0.1 to 0.2 V each and are marked so in the schematic, so the headroom
+bench leaves them out, and the bottom one takes the rest of the supply.
+
+We checked it with an operating point of pb_bias alone in a plain ngspice deck outside the
+project. The deck loads the kit's sky130.lib.spice at section tt (1.8 V, 27 C), ss (1.71 V, -40 C)
+and ff (1.89 V, 85 C) with ngbehavior=hsa and without ng_nomodcheck, and loads each output with a
+copy of a cell's reference diode, as the start-up bench does. Before the change the ss run stopped
+with "Fatal: Pclm = -0.00102272 is not positive" for xbias.xmpull in bsim4v5.out. After it, no
+corner complains about the pull-up. The standing current is read from xmsense, which carries it to
+vss.
+
+======  =====================  ==============
+Corner  Before (uA)            After (uA)
+======  =====================  ==============
+tt      0.545                  0.549
+ss      none, the run stopped  0.396
+ff      0.727                  0.725
+======  =====================  ==============
+
+The bias currents did not move (19.59 uA per output at tt and 21.60 uA at ff, with the kit's
+nominal passives; 16.89 uA at ss after the change). At ff the check also warns, before and after,
+that Eta0 of the bin of xmn1a (nfet_01v8_lvt, w = 6 um, l = 0.5 um) is negative, -1.36e-5. That
+is a warning, not a fatal error, and it was left as it is. On the extracted cell the start-up
+bench now reads 0.12, 0.14 and 0.10 us after the 100 ns ramp at tt, ss_cold and ff_hot, against
+0.11, 0.125 and 0.09 us with the old pull-up.
+
+Contacts off the grid after a width change
+------------------------------------------
+The four pull-up devices made pb_bias 88.155 um wide (87.29 um before), an odd number of 5 nm grid
+steps. The rails centre their contacts on the cell, so every rail contact was snapped to 0.175 um
+and the kit's deck reported 336 contacts over 0.17 um (ct.1_b). The layout script now rounds the
+cell's width up to an even number of grid steps, 88.16 um (4546 um2).

@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Draws the bias cell pb_bias, flat, into build/layout/pb_bias.gds."""
 
+import math
 import os
 import sys
 
-from draw import OUT, Channel, Device, Layout, extent, lift, magic_devices, mos, row, shared_rail, snap, terminals
+from draw import GRID, OUT, Channel, Device, Layout, extent, lift, magic_devices, mos, row, shared_rail, snap, terminals
 
 # device sizes: model, finger width, length, fingers
 DEVICES = {
@@ -19,7 +20,7 @@ DEVICES = {
     "xmpcout": ("pfet_01v8_lvt", 8, 0.5, 2),
     "xmpcd": ("pfet_01v8_lvt", 8, 0.5, 1),
     "xmpct": ("pfet_01v8_lvt", 2.6, 2, 1),
-    "xmpull": ("pfet_01v8", 0.42, 20, 1),
+    "xmpull": ("pfet_01v8", 0.42, 5, 1),         # xmpulla..d in series
 }
 RES_L = 13.4
 
@@ -62,13 +63,15 @@ def build():
     res = [dev("res")]
     res[0].place(left=extent(gm).left - 3.0 - res[0].bbox().width())
     casc = row([dev(name) for name in ("xmpcout", "xmpcout", "xmpc", "xmpc", "xmpcout", "xmpcout")])
-    pbias = row([dev("xmpcd"), dev("xmpct"), dev("xmpull")], extent(casc).right + 1.5)
+    pbias = row([dev("xmpcd"), dev("xmpct")] + [dev("xmpull") for _ in range(4)], extent(casc).right + 1.5)
     mirror = row([dev("mirror")])
     pmos = casc + pbias
 
     everything = nmos + res + pmos + mirror
     box = extent(everything)
     x_left, x_right = snap(box.left - 1.5), snap(box.right + 1.5)
+    # an even number of grid steps keeps the rails' contacts on the grid, centred on the cell
+    x_right = snap(x_left + 2 * GRID * math.ceil((x_right - x_left) / (2 * GRID) - 1e-6))
     L.verticals.update({"vss": [x_left, x_right], "vdd": [x_left + 0.8, x_right - 0.8]})
     rail_x = (x_left - 0.4, x_right + 0.4)
 
@@ -92,11 +95,13 @@ def build():
     for d, (s, g) in zip(nbias + start, nets):
         terminals(d, s, g, ch["n_sd"], ch["n_g"])
 
-    # PMOS cascodes and their bias, start-up pull-up
+    # PMOS cascodes and their bias, start-up pull-up stack
     nets = [(["psrcout1", "ib1", "psrcout1"], ["pcasc"] * 2), (["psrcout2", "ib2", "psrcout2"], ["pcasc"] * 2),
             (["psrc1", "ngate"] * 2 + ["psrc1"], ["pcasc"] * 4), (["psrc2", "pgate"] * 2 + ["psrc2"], ["pcasc"] * 4),
             (["psrcout3", "ib3", "psrcout3"], ["pcasc"] * 2), (["psrcout4", "ib4", "psrcout4"], ["pcasc"] * 2),
-            (["ptriode", "pcasc"], ["pcasc"]), (["vdd", "ptriode"], ["pcasc"]), (["vdd", "kick"], ["vss"])]
+            (["ptriode", "pcasc"], ["pcasc"]), (["vdd", "ptriode"], ["pcasc"]),
+            (["vdd", "pull1"], ["vss"]), (["pull1", "pull2"], ["vss"]), (["pull2", "pull3"], ["vss"]),
+            (["pull3", "kick"], ["vss"])]
     for d, (s, g) in zip(pmos, nets):
         terminals(d, s, g, ch["p_sd"], ch["p_g"])
     terminals(mirror[0], *shared_rail("vdd", mirror_drains, "pgate"), ch["mir_sd"], ch["mir_g"])
