@@ -1,4 +1,4 @@
-"""Each bank's capacitance per code at 10 MHz and its largest departure from a straight line."""
+"""Each bank's capacitance per code and side at 10 MHz, and its largest departure from a straight line."""
 
 import numpy as np
 
@@ -6,13 +6,15 @@ import pbmeas as meas
 
 FREQ = 10e6
 CODES = 32
+BANKS = (1, 2)
+SIDES = ("p", "n")
 
 
-def capacitances(columns):
+def capacitances(side, columns):
     """One side's capacitance of each bank at every code, from the imaginary part of its admittance."""
     values = {column: [] for column in columns}
     for code in range(CODES):
-        freq, data = meas.read_wrdata(meas.run_file(f"bank_{code}.dat"), columns)
+        freq, data = meas.read_wrdata(meas.run_file(f"bank_{code}_{side}.dat"), columns)
         for column in columns:
             values[column].append(meas.at_frequency(freq, data[column].imag / (2 * np.pi * freq), FREQ))
     return {column: np.array(cap) for column, cap in values.items()}
@@ -31,13 +33,23 @@ def linearity(cap):
 
 
 def measure():
-    caps = capacitances(["y1", "y2"])
+    columns = [f"y{bank}" for bank in BANKS]
+    caps = {side: capacitances(side, columns) for side in SIDES}
     figures = {}
-    for bank in (1, 2):
-        inl, c0, step = linearity(caps[f"y{bank}"])
-        figures[f"inl{bank}_step"] = inl
-        figures[f"c0_{bank}_pf"] = c0 * 1e12
-        figures[f"step{bank}_ff"] = step * 1e15
+    for bank in BANKS:
+        halves = {}
+        for side in SIDES:
+            try:
+                inl, c0, step = linearity(caps[side][f"y{bank}"])
+            except meas.MeasureError as error:
+                raise meas.MeasureError(f"bank {bank}, {side} side: {error}") from None
+            halves[f"inl{bank}{side}_step"] = inl
+            halves[f"c0_{bank}{side}_pf"] = c0 * 1e12
+            halves[f"step{bank}{side}_ff"] = step * 1e15
+
+        # the row reads the worse half
+        figures[f"inl{bank}_step"] = max(halves[f"inl{bank}{side}_step"] for side in SIDES)
+        figures.update(halves)
     return figures
 
 
