@@ -4,8 +4,8 @@ pleatbiquad bias cell alone: start-up from a supply ramp, each output into a cel
 
 xbias ib1 ib2 ib3 ib4 vdd 0 pb_bias
 
-* supply ramp from 0 V
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+* supply ramp from 0 V; the operating point takes the dc value
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
 * each output through a 0 V source into a copy of pb_gm's reference diode
 vsense1 ib1 d1 0
@@ -29,6 +29,22 @@ set wr_singlescale
 set wr_vecnames
 
 save vsense1#branch vsense2#branch vsense3#branch vsense4#branch vdd#branch
+
+* operating point at full supply, the reference for the settled currents
+* A failed operating point falls back to a transient one without a word, so the post checks that
+* it found the cell on.
+op
+let op1 = i(vsense1)
+let op2 = i(vsense2)
+let op3 = i(vsense3)
+let op4 = i(vsense4)
+let opdd = -i(vdd)
+echo "i1 $&op1" > biasstart_op.dat
+echo "i2 $&op2" >> biasstart_op.dat
+echo "i3 $&op3" >> biasstart_op.dat
+echo "i4 $&op4" >> biasstart_op.dat
+echo "idd $&opdd" >> biasstart_op.dat
+
 run
 let i1 = i(vsense1)
 let i2 = i(vsense2)

@@ -21,8 +21,14 @@ def fails(folder, message, **env):
     return post_fails("biasstart", folder, message, **env)
 
 
+def write_operating_point(folder, currents=(IB,) * 4, idd=IDD):
+    pairs = [(f"i{k}", value) for k, value in enumerate(currents, start=1)] + [("idd", idd)]
+    benchdata.write_params(folder / "biasstart_op.dat", pairs)
+
+
 def write_record(folder, ramp=100e-9, stop=12e-6, change=None):
-    """Supply ramp, then every current steady at once; change(after, data) edits the record."""
+    """Supply ramp, then every current steady at once; change(after, data) edits the record.
+    The operating point holds the steady currents."""
     time = np.concatenate((np.linspace(0, ramp, 11)[:-1], ramp + STEP * np.arange(round(stop / STEP) + 1)))
     up = np.clip(time / ramp, 0, 1)
     data = {f"i{k}": IB * up for k in range(1, 5)}
@@ -30,6 +36,7 @@ def write_record(folder, ramp=100e-9, stop=12e-6, change=None):
     if change:
         change(time - ramp, data)
     benchdata.write_wrdata(folder / "biasstart.dat", "time", time, data)
+    write_operating_point(folder)
 
 
 def never(folder, rule, ramp="100n"):
@@ -44,7 +51,9 @@ def never(folder, rule, ramp="100n"):
 def test_steady(tmp_path, ramp, seconds):
     write_record(tmp_path, seconds)
     values, stderr = figures(tmp_path, ramp)
-    assert values == {"settle_us": 0.0, "ib_ua": 19.5, "idd_ua": 180.0}
+    assert values == {"settle_us": 0.0, "ib_ua": 19.5, "idd_ua": 180.0, "ib_op_ua": 19.5,
+                      "settled_error_pct": 0.0, "settled_error1_pct": 0.0, "settled_error2_pct": 0.0,
+                      "settled_error3_pct": 0.0, "settled_error4_pct": 0.0}
     assert stderr == ""
 
 
@@ -146,6 +155,102 @@ def test_supply_drift(tmp_path, rate, crossing):
     else:
         values, _ = figures(tmp_path)
         assert values["settle_us"] == pytest.approx(1e6 * crossing, abs=1e6 * STEP)
+
+
+# settled currents against the operating point
+
+def scale_outputs(ratios):
+    def change(after, data):
+        for k, ratio in enumerate(ratios, start=1):
+            data[f"i{k}"] = data[f"i{k}"] * ratio
+    return change
+
+
+@pytest.mark.parametrize("ratio", [1.03, 0.97])
+def test_settled_departure(tmp_path, ratio):
+    write_record(tmp_path, change=scale_outputs([1, ratio, 1, 1]))
+    values, _ = figures(tmp_path)
+    assert values["settle_us"] == 0.0
+    assert values["settled_error2_pct"] == pytest.approx(100 * (ratio - 1), abs=1e-4)
+    assert values["settled_error_pct"] == pytest.approx(3, abs=1e-4)
+    for k in (1, 3, 4):
+        assert values[f"settled_error{k}_pct"] == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, last", [(1.015, 0.975), (0.975, 1.015)])
+def test_settled_worst(tmp_path, first, last):
+    write_record(tmp_path, change=scale_outputs([first, 1, 1, last]))
+    values, _ = figures(tmp_path)
+    assert values["settled_error_pct"] == pytest.approx(2.5, abs=1e-4)
+    assert values["settled_error1_pct"] == pytest.approx(100 * (first - 1), abs=1e-4)
+    assert values["settled_error4_pct"] == pytest.approx(100 * (last - 1), abs=1e-4)
+
+
+def test_settled_against_own_output(tmp_path):
+    # every output settles at IB, the operating point has them apart
+    write_record(tmp_path)
+    write_operating_point(tmp_path, (IB, 0.98 * IB, 1.05 * IB, IB / 2))
+    values, _ = figures(tmp_path)
+    assert values["settled_error1_pct"] == pytest.approx(0, abs=1e-4)
+    assert values["settled_error2_pct"] == pytest.approx(100 / 0.98 - 100, abs=1e-4)
+    assert values["settled_error3_pct"] == pytest.approx(100 / 1.05 - 100, abs=1e-4)
+    assert values["settled_error4_pct"] == pytest.approx(100, abs=1e-4)
+    assert values["settled_error_pct"] == pytest.approx(100, abs=1e-4)
+    assert values["ib_op_ua"] == pytest.approx(19.5 * 3.53 / 4, abs=1e-4)
+
+
+def test_stays_off_after_ramp(tmp_path):
+    # the operating point finds the cell on while the transient never starts it
+    def dead(after, data):
+        for k in range(1, 5):
+            data[f"i{k}"] = np.full(len(after), 1e-10)
+        data["idd"] = np.full(len(after), 5e-7)
+
+    write_record(tmp_path, change=dead)
+    values, stderr = figures(tmp_path)
+    assert values["settle_us"] == 1000.0
+    assert values["settled_error_pct"] == pytest.approx(100, abs=1e-3)
+    assert values["settled_error3_pct"] == pytest.approx(-100, abs=1e-3)
+
+
+@pytest.mark.parametrize("which", [1, 4])
+@pytest.mark.parametrize("level, on", [(5.1e-6, True), (4.9e-6, False), (0.0, False), (-IB, False)])
+def test_operating_point_off(tmp_path, which, level, on):
+    write_record(tmp_path)
+    currents = [IB] * 4
+    currents[which - 1] = level
+    write_operating_point(tmp_path, currents)
+    if on:
+        assert figures(tmp_path)[0]["settle_us"] == 0.0
+    else:
+        fails(tmp_path, f"operating point has the cell off \\(i{which} = ", SIGNOFF_RAMP="100n")
+
+
+def test_rejects_operating_point(tmp_path):
+    path = tmp_path / "biasstart_op.dat"
+    write_record(tmp_path)
+    lines = path.read_text().splitlines(keepends=True)
+
+    path.unlink()
+    fails(tmp_path, "biasstart_op.dat: No such file", SIGNOFF_RAMP="100n")
+
+    path.write_text("".join(lines[:2] + lines[3:]))
+    fails(tmp_path, "0 values of i3, 1 expected", SIGNOFF_RAMP="100n")
+
+    path.write_text("".join(lines + lines[1:2]))
+    fails(tmp_path, "2 values of i2, 1 expected", SIGNOFF_RAMP="100n")
+
+    path.write_text("".join(lines[:1]) + "i2 1.95e-05x\n" + "".join(lines[2:]))
+    fails(tmp_path, "biasstart_op.dat line 2: '1.95e-05x' is not a number", SIGNOFF_RAMP="100n")
+
+    path.write_text("".join(lines[:3]) + "i4 = 1.95e-05\n" + "".join(lines[4:]))
+    fails(tmp_path, "biasstart_op.dat line 4: .* is not 'name value'", SIGNOFF_RAMP="100n")
+
+    path.write_text("".join(lines[:3]) + "i4 nan\n" + "".join(lines[4:]))
+    fails(tmp_path, "biasstart_op.dat line 4: value nan", SIGNOFF_RAMP="100n")
+
+    path.write_text("")
+    fails(tmp_path, "biasstart_op.dat: empty file", SIGNOFF_RAMP="100n")
 
 
 # missing or garbled data

@@ -1,4 +1,5 @@
-"""Settling time of the bias cell's four outputs and its supply current after the supply ramp."""
+"""Settling time of the bias cell's four outputs and its supply current after the supply ramp, and
+the settled output currents against the operating point's."""
 
 import numpy as np
 
@@ -45,18 +46,44 @@ def settle_time(time, data, ramp_end, hold=2e-6, floor=5e-6, spread=0.05, drift=
     return float(t[last + 1] - ramp_end), None
 
 
+def operating_point(path, floor=5e-6):
+    """Output currents of the operating point, in A, each at least floor.
+
+    A failed operating point falls back to a transient one, which can leave the cell off.
+    """
+    params = meas.read_params(path)
+    currents = {name: meas.param_values(params, name, 1)[0] for name in OUTPUTS}
+    off = [f"{name} = {1e6 * value:.4g} uA" for name, value in currents.items() if value < floor]
+    if off:
+        raise meas.MeasureError(f"operating point has the cell off ({', '.join(off)}, "
+                                f"floor {1e6 * floor:.4g} uA)")
+    return currents
+
+
+def settled_error(final, reference):
+    """Departure of each settled output current from the operating point's, in %, and the
+    largest magnitude of the four."""
+    errors = {name: 100 * (final[name] / reference[name] - 1) for name in OUTPUTS}
+    return max(abs(value) for value in errors.values()), errors
+
+
 def measure():
     ramp_end = meas.ramp_end()
 
+    reference = operating_point(meas.run_file("biasstart_op.dat"))
     time, data = meas.read_wrdata(meas.run_file("biasstart.dat"), OUTPUTS + ["idd"])
     settle, reason = settle_time(time, data, ramp_end)
-    figures = {"ib_ua": 1e6 * float(np.mean([data[name][-1] for name in OUTPUTS])),
-               "idd_ua": 1e6 * float(data["idd"][-1])}
+    final = {name: float(data[name][-1]) for name in OUTPUTS}
+    worst, errors = settled_error(final, reference)
+    figures = {"ib_ua": 1e6 * float(np.mean(list(final.values()))),
+               "idd_ua": 1e6 * float(data["idd"][-1]),
+               "ib_op_ua": 1e6 * float(np.mean(list(reference.values()))),
+               "settled_error_pct": worst,
+               **{f"settled_error{name[1:]}_pct": value for name, value in errors.items()}}
     if settle is None:
         # The record is about 12 us long, so this reads as never settled
         meas.note(f"{reason}, settle_us = {NEVER_US}")
         return {"settle_us": NEVER_US, **figures}
     return {"settle_us": settle * 1e6, **figures}
-
 
 meas.run(measure)
