@@ -72,11 +72,16 @@ LARGE_VPP = 0.6
 LARGE_AT = "outpp=600m"
 LARGE_RUN = WORK / "hd3_600mvpp"
 
+# the code-load bench's departures in mV: pins high through power-up, then pins low
+CODE_LOAD_FIGURES = ("n1_code0_mv", "out_code0_mv", "n1_code31_mv", "out_code31_mv",
+                     "low_n1_code31_mv", "low_out_code31_mv")
+
 # cross-checks between the script's own readings and what the benches printed
 MODEL_FC_TOLERANCE = 5e-4
 TUNE_FC_TOLERANCE = 1e-4
 NOISE_TOLERANCE = 0.01
 OFFSET_TOLERANCE_MV = 1e-3
+CODE_LOAD_TOLERANCE_MV = 1e-3
 
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 PASSIVES = {"high": "high", "low": "low", None: "nominal"}
@@ -526,6 +531,19 @@ def read_benches(runs, corner, conditions, rows):
         figures["temperature"].append(runs.figure("tune", where_folder(corner, at), "fc_mhz"))
     figures["drift"] = [runs.value("drift", where_text(corner, (("temp", temp),)), "%") for temp in (-40, 85)]
 
+    # both ends of the trim range at each temperature
+    figures["reach"] = [(runs.value("reach_code0", where_text(corner, (("temp", temp),)), "MHz"),
+                         runs.value("reach_code31", where_text(corner, (("temp", temp),)), "MHz"))
+                        for temp in TEMPERATURES]
+
+    # first code loads after power-up, pins high and, printed beside them, pins low
+    figures["code_load"] = runs.value("code_load", corner, "mV")
+    figures["code_loads"] = {name: runs.figure("codeload", corner, name) for name in CODE_LOAD_FIGURES}
+    worst = max(abs(figures["code_loads"][name]) for name in CODE_LOAD_FIGURES if not name.startswith("low_"))
+    if abs(worst - figures["code_load"]) > CODE_LOAD_TOLERANCE_MV:
+        raise DatasheetError(f"codeload at {corner}: the loads give {worst:.4g} mV at worst, the row "
+                             f"{figures['code_load']:.4g} mV")
+
     # transistor response at the corner's own temperature and supply
     freq, data = meas.read_wrdata(runs.file("tune", corner, "tune_run.dat"), ["h"])
     figures["response"] = (freq, data["h"])
@@ -847,7 +865,8 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
         ["inp, inn", "in", "Differential input, 0.9 V common mode"],
         ["outp, outn", "out", "Differential output into the ADC's sampling capacitors, 0.9 V common mode"],
         ["vcm", "in", "0.9 V common-mode reference, gates only"],
-        ["t0 to t4", "in", "Trim code, t4 the most significant bit, 1.8 V CMOS levels"],
+        ["t0 to t4", "in", "Trim code, t4 the most significant bit, 1.8 V CMOS levels. All five are held high "
+                           "from the start of the supply ramp until 0.5 us after its end (see Power-up)"],
         ["vdd, vss", "supply", "1.71 to 1.89 V"],
     ]))
 
@@ -863,6 +882,41 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
                    lambda c: " / ".join(f"{value:.2f}" for value in c["cutoff"])),
         corner_row(corners, "Largest trim step (%)", lambda c: f"{c['step_pct']:.3f}"),
     ]))
+    text.append(caption(measured, run_name))
+    text.append("The trim range is centred on the spread of process and temperature together, so that a code "
+                "chosen at the die's own temperature can always reach the cutoff window. Code 0 gives the highest "
+                "cutoff and code 31 the lowest. The reach bench reads both at each corner's process and supply, "
+                "at -40, 27 and 85 C.")
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, f"Cutoff at code 0, {' / '.join(number_text(t) for t in TEMPERATURES)} C (MHz)",
+                   lambda c: " / ".join(f"{fc0:.3f}" for fc0, _ in c["reach"])),
+        corner_row(corners, f"Cutoff at code 31, {' / '.join(number_text(t) for t in TEMPERATURES)} C (MHz)",
+                   lambda c: " / ".join(f"{fc31:.3f}" for _, fc31 in c["reach"])),
+    ]))
+    text.append(caption(measured, run_name))
+
+    text.append("## Power-up")
+    text.append("Each trim unit's bottom plate is switched to vss by its own NMOS switch. A switch that is off "
+                "leaves its plate floating, and a floating plate follows its node. If the pins are low while the "
+                "filter starts, the plates rise with the nodes to about 0.85 V and keep that charge, and the "
+                "first code that closes those switches later dumps it onto the nodes. The trim pins must "
+                "therefore all be high from the start of the supply ramp until 0.5 us after its end, with vcm "
+                "settling with the supply. Every plate then sits at vss when the first code is applied, and any "
+                "later code moves the common mode by only a few millivolts. Releasing the pins at the end of the "
+                "ramp is too early, because plates that open while the filter is still starting follow their "
+                "node up as well.")
+    text.append("The code-load bench ramps the supply in 100 ns with the pins high, applies code 0 at 0.5 us after "
+                "the ramp and code 31 100 ns later, and gives the largest departure of each node's common mode "
+                "from vcm in the 100 ns after each load. The last two rows hold the pins low through power-up "
+                "instead and apply code 31 at the same time, for comparison.")
+    loads = [("Node 1 after code 0, pins high (mV)", "n1_code0_mv"),
+             ("Output after code 0, pins high (mV)", "out_code0_mv"),
+             ("Node 1 after code 31, pins high (mV)", "n1_code31_mv"),
+             ("Output after code 31, pins high (mV)", "out_code31_mv"),
+             ("Node 1 after code 31, pins low through power-up (mV)", "low_n1_code31_mv"),
+             ("Output after code 31, pins low through power-up (mV)", "low_out_code31_mv")]
+    text.append(table(["Figure"] + names, [
+        corner_row(corners, label, lambda c, name=name: f"{c['code_loads'][name]:+.1f}") for label, name in loads]))
     text.append(caption(measured, run_name))
 
     text.append("## Sources of the figures")

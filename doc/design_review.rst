@@ -4,6 +4,7 @@ Design review findings
 The plan of the filter was reviewed before any design work by working concrete cases through it by
 hand. Each finding below keeps its failing case, its severity, the fix taken into the plan, and the
 test or run that covers it in this project. The last column says whether that test exists yet.
+Findings R31 to R34 come from the same kind of review of the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +227,7 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
        chosen on the extracted banks. Node 1's bit k is 2^(k+1) units and node 2's is 2^k units of
        one MIM unit.
      - Rows trim_span, trim_step and cutoff on the extracted banks (signoff/lpf.toml). Rows
-       bank_inl1 and bank_inl2 (signoff/bank.toml).
+       bank1_inl and bank2_inl (signoff/bank.toml).
      - yes
    * - R24
      - A master at the string's vdd / 2 common mode sits at 0.855 V at 1.71 V, where its tails keep
@@ -288,4 +289,54 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
        curve to its plateau.
      - The datasheet's HD3 against amplitude, with a transistor point at 600 mVpp at every
        corner.
+     - yes
+   * - R31
+     - The trim range covered the process at 27 C and no more. Code 31 gave 10.528 MHz at -40 C on
+       ff_hot's process and supply, and code 0 gave 9.860 MHz at 85 C on ss_cold's, so a loop that
+       trims at the die's own temperature could not reach the 9.5 to 10.5 MHz window at ff_hot and
+       -40 C.
+     - serious
+     - The unit grows from 7.7 to 7.77 um, which moves the range down by about 2%, with the ADC's
+       2 pF left as the benches draw it. Node 1's top-plate straps are widened from 4.6 to 6.8 um
+       over the fixed units, which takes back the 0.14% that the larger unit added to the increment
+       per code, so both trim rows keep their margin.
+     - Project rows reach_code0 (fc(0) at least 9.6 MHz) and reach_code31 (fc(31) at most
+       10.4 MHz) at -40, 27 and 85 C at every corner (bench reach), also at the crossings. Rows
+       trim_span and trim_step at every corner.
+     - yes
+   * - R32
+     - An off trim switch leaves its bottom plate floating, and through the supply ramp the plate
+       follows its node to about 0.85 V. A later code that closes the switch dumps that charge:
+       code 31 after a power-up with the pins low took node 1's common mode 356 mV below vcm at tt.
+       How deep it goes depends on how long ago the chip powered up.
+     - serious
+     - Every trim pin is high from the start of the supply ramp until 0.5 us after its end, so every
+       plate starts at vss. Releasing the pins at the ramp's end is too early, because plates that
+       open while the filter is still starting follow their node up too. Every power-up bench
+       follows the rule, the README and the datasheet state it, and the tuner's controller will
+       hold all five code outputs high while rst_n is low and load 13 on release.
+     - Project row code_load (bench codeload, at most 30 mV at every corner), with the pins-low
+       case printed beside it. The controller's reset test and self-checking bench (tuning loop,
+       not built yet).
+     - yes for the filter, no for the tuning loop
+   * - R33
+     - pb_bias's start-up pull-up (pfet_01v8, w = 0.42 um, l = 20 um) falls in a bin whose Pclm is
+       negative at ss, a fatal error of BSIM4's parameter check that the sign-off's ngspice set-up
+       switches off, so the ss figures of that device rested on an invalid model.
+     - moderate
+     - Four devices of w = 0.42 um and l = 5 um in series, in a valid bin at every corner, with the
+       same standing current (0.55 uA at tt against 0.545 uA), in the schematic and the drawing.
+     - An operating point of pb_bias at tt, ss and ff in a plain ngspice deck with the parameter
+       check on, written down in the design failures. Rows bias_startup and startup.
+     - yes
+   * - R34
+     - The bank bench drove p and held n, so a fault in the n half alone passed. The bias start-up
+       bench read only when the outputs settle, so a cell that settles to a wrong steady current
+       passed.
+     - minor
+     - The bank bench measures each half with the other held and prints the worse. The bias
+       start-up bench also runs an operating point and prints each output's settled current
+       against it.
+     - Rows bank1_inl and bank2_inl on the worse half. Project row bias_settled (within 2% of the
+       operating point, both ramps) in signoff/bias.toml. Tests with the n half alone bent.
      - yes

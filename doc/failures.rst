@@ -344,3 +344,28 @@ The four pull-up devices made pb_bias 88.155 um wide (87.29 um before), an odd n
 steps. The rails centre their contacts on the cell, so every rail contact was snapped to 0.175 um
 and the kit's deck reported 336 contacts over 0.17 um (ct.1_b). The layout script now rounds the
 cell's width up to an even number of grid steps, 88.16 um (4546 um2).
+
+Trim range short of the window when cold on the fast process
+-------------------------------------------------------------
+With the 7.7 um unit the trim range covered the process at 27 C and no more. The reach bench read
+10.528 MHz at code 31 at -40 C on ff_hot's process and supply, so no code could put the filter in
+the 9.5 to 10.5 MHz window there, and 9.861 MHz at code 0 at 85 C on ss_cold's. A tuning loop that
+trims at the die's own temperature needs both ends inside the window. The unit was grown to
+7.77 um (7.78 um read 10.325 and 9.678 MHz, 7.79 um 10.300 and 9.655 MHz), which moves the whole
+range down by about 2%. The ADC's sampling capacitors stay at 17 units of 7.7 um per side, as the
+receiver gives them. The generator snaps a MIM to 0.01 um, so 7.785 um could not be drawn.
+
+Larger unit, larger increment per code
+--------------------------------------
+At 7.78 um the trim step rose to 2.179, 2.185 and 2.189% at ss_cold, tt and ff_hot (2.176 to
+2.186% before) and the span to 25.21 to 25.27%, because the MIM grew while the cells' and the
+wiring's share of C0 did not, which raises the increment per code by about 0.14%. One fixed
+node-1 unit moves the increment by 1.1%, far more than that. Widening the bank switches from 2 to
+2.4 um, which would add a little junction capacitance to C0 only, failed DRC and LVS (metal-1
+pads under the minimum area and the trim tracks shorted to the substrate), because the switch
+row of layout/pb_capbank.py is drawn for 2 um fingers, so the switches stayed as they were. Node
+1's top-plate straps were widened instead, from 4.6 to 6.8 um over the fixed units, where they
+couple to the vss sheet in the row gaps. The extracted node-1 bank then reads 12.533 pF of C0 and
+278.8 fF of step at tt, and the filter 25.182 to 25.237% of span and 2.176 to 2.185% of step over
+the corners, inside the margins the 7.7 um banks had. A 7.2 um strap with a 7.77 um unit gave a
+span of 25.178% at ss_cold, just under the earlier 25.179%.

@@ -1,15 +1,12 @@
-import os
 import pathlib
-import re
 import shutil
-import subprocess
-import sys
 
 import pytest
 
+from test_post import figures as post_figures, fails as post_fails
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "codeload"
-FIGURE = re.compile(r"(\w+) = (-?\d+(?:\.\d+)?)")
 
 
 def run_folder(tmp_path, rule="rule.dat", low="low.dat", loads="loads.dat"):
@@ -19,30 +16,12 @@ def run_folder(tmp_path, rule="rule.dat", low="low.dat", loads="loads.dat"):
     return tmp_path
 
 
-def run_post(folder):
-    environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    environment["SIGNOFF_DIR"] = str(folder)
-    return subprocess.run([sys.executable, "benches/post/codeload.py"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
 def figures(folder):
-    result = run_post(folder)
-    assert result.returncode == 0, result.stderr
-    values = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.fullmatch(line)
-        assert match, f"not a figure line: {line!r}"
-        values[match.group(1)] = float(match.group(2))
-    return values
+    return post_figures("codeload", folder)[0]
 
 
 def fails(folder, message):
-    result = run_post(folder)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert len(result.stderr.strip().splitlines()) == 1
-    assert re.search(message, result.stderr), result.stderr
+    return post_fails("codeload", folder, message)
 
 
 # known departures against a moving vcm, with larger ones before and between the windows

@@ -20,6 +20,9 @@ DatasheetError = datasheet.DatasheetError
 CONDITIONS = {"process": "tt", "vdd": 1.8, "temp": 27}
 ROWS = {"offset": {"samples": 3}, "power": {"corners": ["tt"], "reason": "typical corner only"}}
 OFFSETS = (4.0, -2.0, 7.0)
+REACH = ((13.0, 7.8), (12.7, 7.6), (12.4, 7.4))
+CODE_LOAD_TEXT = ("n1_code0_mv = -4.8\nout_code0_mv = -3.9\nn1_code31_mv = 2.2\nout_code31_mv = 2.3\n"
+                  "low_n1_code31_mv = -355.7\nlow_out_code31_mv = -331.8\nworst_mv = 4.8\n")
 
 
 def tool(name):
@@ -107,6 +110,8 @@ def write_run(run, corner="tt", code=13, fc_hz=10e6, noise_density=20e-9, extrac
     for sample, offset in enumerate(OFFSETS, start=1):
         bench_folder(run, "offset", f"{corner}_sample_{sample}", {"post.log": f"vos_mv = {offset}\n"})
 
+    bench_folder(run, "codeload", corner, {"post.log": CODE_LOAD_TEXT})
+
     # model bench
     table = ["code,fc_transistors_hz,fc_model_hz,error_pct"]
     table += [f"{k},{fc_hz * 1.022 ** (13 - k):.6e},{fc_hz * 1.022 ** (13 - k) * 1.001:.6e},0.1000"
@@ -123,7 +128,11 @@ def write_run(run, corner="tt", code=13, fc_hz=10e6, noise_density=20e-9, extrac
              ("gain", corner, -0.08, "dB"), ("noise", corner, noise_uv, "uV"), ("hd3", corner, -50, "dBc"),
              ("output_cm", corner, 0.9, "V"), ("power", corner, 4.8, "mW"), ("trim_step", corner, 2.19, "%"),
              ("offset", f"{corner}, 3sigma of 3 samples", mean - 3 * sigma, "mV"),
-             ("offset", f"{corner}, 3sigma of 3 samples", mean + 3 * sigma, "mV")]
+             ("offset", f"{corner}, 3sigma of 3 samples", mean + 3 * sigma, "mV"),
+             ("code_load", corner, 4.8, "mV")]
+    for temp, (fc0, fc31) in zip((-40, 27, 85), REACH):
+        rows += [("reach_code0", f"{corner} temp={temp}", fc0, "MHz"),
+                 ("reach_code31", f"{corner} temp={temp}", fc31, "MHz")]
     write_values(run / "spec" / "values.csv", rows)
     return run
 
@@ -596,3 +605,43 @@ def test_model_values_with_a_missing_value_fail(tmp_path):
     path.write_text(MODEL_VALUES_TEXT.replace(".param ci=9.4e-14\n", ""))
     with pytest.raises(DatasheetError, match="no value for ci"):
         datasheet.read_model_values(path)
+
+
+# trim reach and code loads
+
+def test_reach_is_read_at_each_temperature(tmp_path):
+    figures = read(write_run(tmp_path / "run"))
+    assert figures["reach"] == [pytest.approx(pair) for pair in REACH]
+
+
+def test_reach_without_a_temperature_fails(tmp_path):
+    run = write_run(tmp_path / "run")
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True)
+                            if not line.startswith('reach_code31,"tt temp=85"')))
+    with pytest.raises(DatasheetError, match="no row reach_code31 at tt temp=85"):
+        read(run)
+
+
+def test_code_loads_are_read_with_their_signs(tmp_path):
+    figures = read(write_run(tmp_path / "run"))
+    loads = figures["code_loads"]
+    assert loads["n1_code0_mv"] == -4.8 and loads["out_code31_mv"] == 2.3
+    assert loads["low_n1_code31_mv"] == -355.7
+    assert figures["code_load"] == 4.8
+
+
+def test_code_load_row_that_is_not_the_worst_load_fails(tmp_path):
+    run = write_run(tmp_path / "run")
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace('code_load,"tt",4.8', 'code_load,"tt",3.9'))
+    with pytest.raises(DatasheetError, match="the loads give 4.8 mV at worst, the row 3.9 mV"):
+        read(run)
+
+
+def test_code_load_without_the_pins_low_case_fails(tmp_path):
+    run = write_run(tmp_path / "run")
+    log = run / "spec" / "codeload" / "tt" / "post.log"
+    log.write_text(log.read_text().replace("low_out_code31_mv = -331.8\n", ""))
+    with pytest.raises(DatasheetError, match="prints no low_out_code31_mv"):
+        read(run)
