@@ -309,6 +309,8 @@ def main():
     if not 1 <= arguments.jobs <= 4:
         parser.error("--jobs must be 1 to 4")
 
+    # the tree as the runs find it, before anything is committed while they run
+    revision = revision_text()
     rows = row_names(load_config(CONFIG))
     benches = arguments.bench or list(BENCHES)
     jobs = [(crossing, bench) for bench in RUN_ORDER if bench in benches
@@ -328,7 +330,7 @@ def main():
     order = list(BENCHES)
     runs.sort(key=lambda run: order.index(run["bench"]))
     command = "make crossings" if os.environ.get("MAKELEVEL") else " ".join(["python3"] + sys.argv)
-    write_doc(runs, command, drawn_leaves(), revision_text(), DOC)
+    write_doc(runs, command, drawn_leaves(), revision, DOC)
 
     failed = [run for run in runs if "failure" in run]
     missed = [run for run in runs if any(row["status"].startswith("missed") for row in run["rows"])]
