@@ -15,7 +15,7 @@ xg4 outn outp outp outn s2p s2n vcm ib4 vdd4 vss pb_gm
 
 * drawn trim banks, C1 = 2 C2 with the ADC's 2 pF per side counted in node 2
 * Their fixed counts come from the filter's own fc(k) on the extracted banks and pb_gm.
-* Over the corners the largest step is 2.177 to 2.188% and the trimmed cutoff 9.91 to 10.29 MHz.
+* Over the corners the largest step is 2.176 to 2.185% and the trimmed cutoff 9.89 to 10.10 MHz.
 xc1 n1p n1n t0 t1 t2 t3 t4 vss pb_capbank1
 xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank2
 

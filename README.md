@@ -32,81 +32,133 @@ Q = 0.707 with w0 = 1.414 G / C2.
 | inp, inn | in | Differential input, 0.9 V common mode |
 | outp, outn | out | Differential output into the ADC's sampling capacitors, 0.9 V common mode |
 | vcm | in | 0.9 V common-mode reference, gates only |
-| t0 to t4 | in | Trim code, 1.8 V CMOS levels; a higher code adds capacitance and lowers the cutoff |
+| t0 to t4 | in | Trim code, 1.8 V CMOS levels; a higher code adds capacitance and lowers the cutoff. All five must be high from the start of the supply ramp until 0.5 us after its end |
 | vdd, vss | supply | 1.71 to 1.89 V |
+
+## Power-up
+
+Each trim unit's bottom plate goes to vss through its own NMOS switch, and a switch that is off
+leaves its plate floating. A floating plate follows its node. If the trim pins are low while the
+filter starts, the plates rise with the nodes to about 0.85 V and keep that charge, and the first
+code that closes those switches dumps it onto the nodes, by an amount that depends on how long ago
+the chip powered up. So t0 to t4 must all be high from the start of the supply ramp until 0.5 us
+after its end, with vcm settling with the supply. Every plate then sits at vss when the first code
+arrives, and any code after that moves the common mode by a few millivolts. Releasing the pins at
+the end of the ramp is too early: in a run of the code-load bench at tt with code 0 at the ramp's
+end and code 31 at 0.7 us, node 1's common mode still fell 350 mV below vcm, because plates that
+open while the filter is still starting follow their node up as well. Every power-up bench holds
+its pins high this way.
+
+The code-load bench (codeload) ramps the supply in 100 ns with the pins high, applies code 0 at
+0.5 us after the ramp and code 31 100 ns later, and prints the largest departure of node 1's and
+the output's common mode from vcm in the 100 ns after each load. It also runs the old practice,
+pins low through power-up and code 31 at the same time, which the row does not judge:
+
+| Departure from vcm in the 100 ns after a load (mV) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Node 1 after code 0, pins high through power-up | -4.8 | -6.1 | -4.6 |
+| Output after code 0, pins high through power-up | -3.9 | -5.0 | -3.7 |
+| Node 1 after code 31, pins high through power-up | +2.2 | -1.8 | +3.2 |
+| Output after code 31, pins high through power-up | +2.2 | -1.6 | +3.2 |
+| Node 1 after code 31, pins low through power-up (not judged) | -355.7 | -357.9 | -353.3 |
+| Output after code 31, pins low through power-up (not judged) | -333.3 | -336.5 | -328.7 |
+
+The figures come from the CI run of commit aefb5d1 on the extracted cells (see Results). The
+project row code_load holds the largest of the first four at every corner to 30 mV. In the runs
+made while the rule was chosen, each load's departure under the rule peaked within 2 ns and was
+back within 1 mV in 14 ns at every corner.
 
 ## Results
 
 Every filter figure below comes from the sign-off run of `signoff run signoff/lpf.toml` inside
-one CI run of commit 8fa2dbd on a clean clone (2026-12-21), with the kit's models at each corner:
+one CI run of commit aefb5d1 on a clean clone (2026-12-21), with the kit's models at each corner:
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
 85 C, low). That run ended SIGNOFF PASS. Every leaf is drawn and extracted by Magic with its wiring
 capacitance (no wire resistance): the four transconductors are the drawn pb_gm, and pb_bias,
 pb_capbank1 and pb_capbank2 are their drawn cells. Only the model rows read "met on the schematic"
 in the sign-off table, because the model bench is a command of the project's own. The trim code is
-found by each bench at 27 C and 1.8 V and then held; it came out as 14 at tt, 0 at ss_cold and 31
+found by each bench at 27 C and 1.8 V and then held; it came out as 12 at tt, 0 at ss_cold and 31
 at ff_hot. doc/datasheet.md is generated from the same run and gives the figures per corner with
 their curves, the model's 32-code table and the model's records of HD3 against amplitude and
 frequency.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.54 | 0.15 | 0.24 |
-| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 9.92 / 9.94 / 9.95 | 10.08 / 10.10 / 10.12 | 10.26 / 10.28 / 10.30 |
+| Function from power-up, largest departure from the Butterworth response at 1, 10 and 30 MHz (dB) | at most 1.5 | 0.27 | 0.43 | 0.53 |
+| Cutoff after trim, 27 C, 1.71 / 1.8 / 1.89 V (MHz) | 9.5 to 10.5 | 10.06 / 10.08 / 10.10 | 9.89 / 9.91 / 9.93 | 10.06 / 10.09 / 10.10 |
 | Cutoff drift from 27 C, at -40 / 85 C (%) | within 12 | 2.04 / -2.31 | 1.72 / -2.16 | 2.23 / -2.32 |
-| Passband gain at 1 MHz (dB) | within 0.5 | -0.08 | -0.09 | -0.09 |
-| Trim span (%) | at least 25 | 25.21 | 25.18 | 25.23 |
-| Largest trim step (%) | at most 2.2 | 2.182 | 2.176 | 2.186 |
-| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.1 | -45.4 | -53.9 |
-| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 18.7 | 19.3 | 18.1 |
-| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 200 | 187 | 204 |
+| Passband gain at 1 MHz (dB) | within 0.5 | -0.08 | -0.09 | -0.10 |
+| Trim span (%) | at least 25 | 25.22 | 25.18 | 25.24 |
+| Largest trim step (%) | at most 2.2 | 2.181 | 2.176 | 2.185 |
+| Cutoff at code 0, at -40 / 27 / 85 C (MHz) | at least 9.6 (project row) | 12.99 / 12.73 / 12.44 | 10.06 / 9.89 / 9.68 | 17.29 / 16.93 / 16.53 |
+| Cutoff at code 31, at -40 / 27 / 85 C (MHz) | at most 10.4 (project row) | 7.76 / 7.60 / 7.43 | 6.01 / 5.91 / 5.78 | 10.33 / 10.10 / 9.87 |
+| HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.2 | -45.2 | -53.7 |
+| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 16.4 | 17.1 | 15.7 |
+| Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 201 | 186 | 203 |
 | Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.900 | 0.898 | 0.901 |
 | Node 1 common mode with the same tone (V) | printed only | 0.900 | 0.897 | 0.901 |
 | Supply power (mW) | at most 6 | 4.80 | | |
-| Common-mode loop phase margin, worst case (degrees) | at least 45 | 56.9 | 60.9 | 54.8 |
-| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.25 / 0.04 | 0.34 / 0.05 | 0.19 / 0.03 |
-| Passband peaking (dB) | stretch 0.3 | 0.007 | 0.012 | 0.003 |
+| Common-mode loop phase margin, worst case (degrees) | at least 45 | 57.2 | 61.1 | 55.0 |
+| Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.29 / 0.00 | 0.39 / 0.00 | 0.22 / 0.00 |
+| Largest common-mode departure after the first code loads, pins high through power-up (mV) | at most 30 (project row) | 4.8 | 6.1 | 4.6 |
+| Passband peaking (dB) | stretch 0.3 | 0.005 | 0.009 | 0.002 |
 | Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
-| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 123.3 | 80.6 | 178.1 |
-| Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 89.0 | 68.1 | 70.6 |
-| Model cutoff against the transistors, worst of the 32 codes (%) | within 3 | -0.155 | +0.154 | +0.174 |
-| Model cutoff against the transistors at the trimmed code (%) | printed only | +0.035 | +0.020 | +0.017 |
-| Model cutoff at the trimmed code (MHz) | 9.5 to 10.5 at tt (project row) | 9.942 | | |
+| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 123.2 | 79.8 | 178.5 |
+| Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 89.0 | 68.0 | 70.6 |
+| Model cutoff against the transistors, worst of the 32 codes (%) | within 3 | +0.150 | +0.153 | +0.176 |
+| Model cutoff against the transistors at the trimmed code (%) | printed only | +0.090 | +0.021 | +0.017 |
+| Model cutoff at the trimmed code (MHz) | 9.5 to 10.5 at tt (project row) | 10.093 | | |
+
+The trim range's ends, codes 0 and 31, are read by the reach bench at each corner's process and
+supply at -40, 27 and 85 C. The two that a loop trimming at the die's temperature leans on are
+code 31 at -40 C at ff_hot (10.33 MHz, 1.6% inside the 10.5 MHz edge of the cutoff window) and
+code 0 at 85 C at ss_cold (9.68 MHz, 1.9% inside 9.5 MHz). Under the 100 us ramp the filter
+follows the supply and has settled when the ramp ends, and the code, applied 0.5 us later with
+every plate at vss, does not disturb it, so the start-up figure reads 0.00 us there.
 
 The worst common-mode case at every corner is node 2 at code 0 with the ADC's capacitors removed,
 which a floating or switched-off sampling capacitor gives the loop. The headroom figure is set by
-pb_bias's gm devices (xmn2) at ss_cold and by the CMFB tails at tt and ff_hot. Four devices of pb_bias are meant to run in triode (the cascode
-bias's triode devices and the start-up sense switch), and the headroom bench lists them apart.
+pb_bias's gm devices (xmn2) at ss_cold and by the CMFB tails at tt and ff_hot. Seven devices of
+pb_bias are meant to run in triode (the cascode bias's triode devices, the start-up sense switch
+and the upper three devices of the start-up pull-up), and the headroom bench lists them apart.
 
 Each drawn cell has its own sign-off in the same CI run, `signoff run signoff/gm.toml`,
 `signoff/bias.toml` and `signoff/bank.toml`, and each ended SIGNOFF PASS: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match against the cell's subcircuit, the cell's
-own row at every corner, and the planted faults of gm.toml and bias.toml caught. The figures below
+own rows at every corner, and the planted faults of gm.toml and bias.toml caught. The figures below
 come from those runs, on the extracted cells.
 
 | Figure of a drawn cell (extracted) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pb_gm: phase of G at 10 MHz, reference from vdd through a kit poly resistor (degrees) | within 0.2 | 0.02 | -0.16 | 0.15 |
-| pb_bias: settled after a 100 ns / 100 us ramp, each output into a copy of a cell's reference diode (us) | at most 10 | 0.11 / 0.00 | 0.13 / 0.00 | 0.09 / 0.00 |
-| pb_capbank1: largest departure from the line through codes 0 and 31 (step) | at most 0.25 | 0.105 | 0.094 | 0.116 |
-| pb_capbank1: C0 per side (pF) and step (fF) | | 12.29, 273.6 | 13.87, 308.5 | 10.83, 241.5 |
-| pb_capbank2: largest departure from the line through codes 0 and 31 (step) | at most 0.25 | 0.077 | 0.068 | 0.085 |
-| pb_capbank2: C0 per side (pF) and step (fF) | | 4.325, 136.0 | 4.872, 153.4 | 3.818, 120.0 |
+| pb_bias: settled after a 100 ns / 100 us ramp, each output into a copy of a cell's reference diode (us) | at most 10 | 0.12 / 0.00 | 0.14 / 0.00 | 0.10 / 0.00 |
+| pb_bias: largest departure of an output's settled current from the operating point, either ramp (%) | within 2 | 0.0002 | 0.0001 | 0.0001 |
+| pb_capbank1: largest departure from the line through codes 0 and 31, worse side (step) | at most 0.25 | 0.105 | 0.092 | 0.116 |
+| pb_capbank1: C0 per side (pF) and step (fF), p side | | 12.53, 278.8 | 14.14, 314.2 | 11.04, 246.1 |
+| pb_capbank2: largest departure from the line through codes 0 and 31, worse side (step) | at most 0.25 | 0.076 | 0.066 | 0.085 |
+| pb_capbank2: C0 per side (pF) and step (fF), p side | | 4.399, 138.4 | 4.954, 156.1 | 3.884, 122.1 |
+
+The two sides of each bank agree within 0.04% of C0 at every corner. The bias cell's settled
+currents are read against an operating point printed to six digits, so 0.0002% is that
+resolution.
 
 | Drawn cell | Area (um2) | Extracted wiring capacitance, sum over nets (fF) | Magic antenna violations |
 |---|---|---|---|
 | pb_gm | 9324 | 848 | 0 |
-| pb_bias | 4501 | 539 | 0 |
-| pb_capbank1 | 56747 | 4621 | 0 |
-| pb_capbank2 | 30778 | 2141 | 0 |
+| pb_bias | 4546 | 546 | 0 |
+| pb_capbank1 | 57429 | 4761 | 0 |
+| pb_capbank2 | 31134 | 2166 | 0 |
 
 The model rows compare the Verilog-A filter, with every value characterised at the same corner on
 the extracted cells, against the transistor filter at the same code, temperature and supply. HD3
 misses its stretch goal at ss_cold. signoff/pending, which CI prints, holds one row: the tuning
 loop, which is not built yet (its locked limits are already copied to signoff/tune.limits.toml).
-Each block's shortest bench, and the trim bench for the banks' two rows, was also run at the
-crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the passives
-against the transistors) on the extracted cells; doc/crossings.md holds those figures.
+Each block's shortest bench, and the trim and reach benches for the banks' rows, was also run at
+the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the
+passives against the transistors) on the extracted cells, from the tree of commit 2ef4c61, whose
+circuits and benches are those of the CI run above. doc/crossings.md holds those figures. Every row
+is met there but the HD3 stretch at ss_cold. The trim span reads 25.148% at its lowest, the step
+2.182% at its highest, code 0 9.680 MHz at its lowest and code 31 10.292 MHz at its highest.
 
 ## Drawn cells
 
@@ -114,7 +166,7 @@ Every leaf cell of the filter is drawn by a short script in layout/ and extracte
 wiring capacitance in every filter run. Each script takes its devices from Magic's own generators,
 places them by hand and draws the wires itself, with no maze routing. Each drawn cell also has a
 configuration of its own (gm.toml, bias.toml, bank.toml) with DRC in the kit's KLayout deck and
-Magic's full rules, LVS against its subcircuit, and one row on the cell alone. `make antenna` runs
+Magic's full rules, LVS against its subcircuit, and its own rows on the cell alone. `make antenna` runs
 Magic's antenna check (antennacheck on the cell's flat extraction, with the kit's ratios from
 Magic's technology file) on every drawn cell, and CI fails on any violation.
 
@@ -149,32 +201,39 @@ nearer the vdd rail; outp and outn carry 21.3 and 21.2 fF, and s1p and s1n 47.5 
 
 layout/pb_bias.py draws pb_bias flat in one cell. The gm devices sit on the axis in one row of
 two-finger units, a dummy, four units of xmn2, the two units of xmn1, four units of xmn2 and a
-dummy, so both centroids lie on the axis. The resistor is four vertical 5.73 um strips of
-l = 13.4 um beside that row (a dummy, xr1, xr2, a dummy), at the degeneration's width and
-orientation, with rmid joining the bottom heads as smid does in pb_gm. The PMOS mirror is one row
-of 36 fingers of w = 6 um and l = 2 um under the vdd rail, with a dummy at each end. Its drains run
-from the axis outward with xmp3 on the axis, so every unit's centroid lies on the axis. The 6 um
-finger is set by xmp3, which at 12 um would get a lone finger that cannot share a drain strip. The
-PMOS cascodes sit in the row below the mirror, and the start-up and cascode bias devices at the
-right-hand end of the NMOS and PMOS rows. Every dummy has all its terminals on vss or vdd, so LVS
-drops it and the subcircuit lists none.
+dummy, so both centroids lie on the axis. The resistor is four vertical 5.73 um strips of l = 13.4
+um beside that row (a dummy, xr1, xr2, a dummy), at the degeneration's width and orientation, with
+rmid joining the bottom heads as smid does in pb_gm. The PMOS mirror is one row of 36 fingers of w =
+6 um and l = 2 um under the vdd rail, with a dummy at each end. Its drains run from the axis outward
+with xmp3 on the axis, so every unit's centroid lies on the axis. The 6 um finger is set by xmp3,
+which at 12 um would get a lone finger that cannot share a drain strip. The PMOS cascodes sit in the
+row below the mirror, and the start-up and cascode bias devices at the right-hand end of the NMOS
+and PMOS rows. The start-up pull-up is four pfet_01v8 of w = 0.42 um and l = 5 um in series (0.55 uA
+at tt), because one device of w = 0.42 um and l = 20 um falls in a bin whose model is invalid at ss
+(a negative Pclm, which BSIM4's parameter check rejects but the sign-off's ngspice set-up does not
+look at). The script rounds the cell's width up to an even number of grid steps, so the rail
+contacts, centred on the cell, stay on the grid. Every dummy has all its terminals on vss or vdd, so
+LVS drops it and the subcircuit lists none.
 
-signoff/bias.toml holds one row on the cell alone, bias_startup: with each output into a copy of
-a cell's reference diode, every output current within 5% of the four outputs' mean and of its
-final value, and the supply current within 2% of its final value, within 10 us of the end of a
-100 ns and of a 100 us supply ramp. The bench (biasstart) runs with Gear integration, because under
-the trapezoidal rule the sensed currents ring from step to step. The start-up fault, planted in the
-schematic and the drawing together, reads as never settled there at every corner and ramp.
+signoff/bias.toml holds two rows on the cell alone, each with every output into a copy of a cell's
+reference diode, after a 100 ns and after a 100 us supply ramp. bias_startup wants every output
+current within 5% of the four outputs' mean and of its final value, and the supply current within 2%
+of its final value, within 10 us of the end of the ramp. bias_settled wants each output's final
+current within 2% of its current at the operating point, which the bench also runs, so a cell that
+settles to a wrong current fails too. The bench (biasstart) runs with Gear integration, because
+under the trapezoidal rule the sensed currents ring from step to step. The start-up fault, planted
+in the schematic and the drawing together, reads as never settled there at every corner and ramp.
 
 ![pb_bias layout](doc/pb_bias_layout.png)
 
 ### Trim banks
 
 Each node has its own bank cell, pb_capbank1 for node 1 and pb_capbank2 for node 2, drawn by one
-script, layout/pb_capbank.py. Every MIM of both banks and of the benches' ADC load is one 7.7 um
-unit (sky130_fd_pr__cap_mim_m3_1), and every switched unit has its own nfet_01v8 switch of
-w = 2 um, l = 0.15 um to vss. Node 2's bit k is 2^k units and node 1's is 2^(k+1) units, so
-C1 = 2 C2 holds with one unit.
+script, layout/pb_capbank.py. Every MIM of both banks is one 7.77 um unit
+(sky130_fd_pr__cap_mim_m3_1), and every switched unit has its own nfet_01v8 switch of w = 2 um,
+l = 0.15 um to vss. Node 2's bit k is 2^k units and node 1's is 2^(k+1) units, so C1 = 2 C2 holds
+with one unit. The ADC's sampling capacitors are the ADC's own, and the benches draw them as 17
+MIMs of 7.7 um per side (2 pF).
 
 | Cell | Fixed units per side | Switched units per side | LSB |
 |---|---|---|---|
@@ -183,30 +242,41 @@ C1 = 2 C2 holds with one unit.
 
 The p and n arrays sit side by side, mirrored about the axis, with one switch device per bit in a
 row under each array. Within an array each bit's units are placed in common centroid, the fixed
-units around them and one ring of dummy units outside, whose top plates are shorted to their
-bottom plates on vss. The bottom plates (metal 3) face the switches and the top plates (metal 4)
-the node. The metal-3 strips between units and the metal-2 sheet under the plates belong to the
-node, so the coupling of each bottom plate to the node switches with its unit. That keeps the ratio
-of step to C0 the same over the cap corner: the extracted node-1 bank reads 2.2255, 2.2236 and
-2.2306% at tt, ss_cold and ff_hot (bank bench in the CI run above). Each bit's track runs in a 1.3 um slot of that sheet, which
-keeps the coupling of the tracks from weighing on the small bits.
+units around them and one ring of dummy units outside, whose top plates are shorted to their bottom
+plates on vss. The bottom plates (metal 3) face the switches and the top plates (metal 4) the node.
+The metal-3 strips between units and the metal-2 sheet under the plates belong to the node, so the
+coupling of each bottom plate to the node switches with its unit. That keeps the ratio of step to C0
+the same over the cap corner: the extracted node-1 bank reads 2.2248, 2.2220 and 2.2285% at tt,
+ss_cold and ff_hot (bank bench in the CI run under Results). Each bit's track runs in a 1.3 um slot
+of that sheet, which keeps the coupling of the tracks from weighing on the small bits.
 
 By estimate from the extracted wiring, about 9% of node 1's C0 and 7% of node 2's (with the ADC's
-17 units) is capacitance that is not MIM, over the 5% the plan set, and about 10% of each step is
-too. Because both shares are alike the
-ratio stays flat, and the trim rows hold at every corner, so this is kept.
+2 pF) is capacitance that is not MIM, over the 5% the plan set, and about 10% of each step is too.
+Because both shares are alike the ratio stays flat, and the trim rows hold at every corner, so this
+is kept.
 
-The bank's own row, in signoff/bank.toml, is its linearity on the extracted cell: one side's
-capacitance at each of the 32 codes from its admittance at 10 MHz, and the largest departure from
-the straight line through codes 0 and 31 in units of one step (at most 0.25). The fixed counts were
-chosen on the extracted banks in the filter. The span row needs a per-code increment of at least
-2.151% of C0 and the step row at most 2.2%, so a linear bank can never give 25.5% of span with a
-step under 2.17%, and the counts centre the two rows in that window instead. Near Q = 0.707 the
--3 dB frequency follows C1 alone, so node 1's count sets the span and the step and node 2's sets
-the peaking. One node-1 unit moves the span by about 0.19%, which is coarser than the window's
-room: 91 units fail the span at ss_cold, and 90 leave the trimmed cutoff about 1.8% above the
-middle of the window (code 14 at tt). A unit of about 7.78 um would centre it by estimate; that
-was not run.
+The bank's own rows, in signoff/bank.toml, are its linearity on the extracted cell: each side's
+capacitance at each of the 32 codes from its admittance at 10 MHz with the other side held, and the
+largest departure from the straight line through codes 0 and 31 in units of one step (at most
+0.25), on the worse side.
+
+The unit sets where the trim range lies. A tuning loop trims at the die's own temperature, so the
+range is centred on process and temperature together rather than on 27 C alone: code 31 at -40 C
+on ff_hot's process and code 0 at 85 C on ss_cold's must both reach the 9.5 to 10.5 MHz window,
+with room. With the 7.7 um unit the first read 10.53 MHz. The 7.77 um unit moves the whole range
+down by about 2%, and the reach bench's rows (fc(0) at least 9.6 MHz and fc(31) at most 10.4 MHz
+at -40, 27 and 85 C at every corner) hold it there. The generator draws MIMs on a 0.01 um grid,
+and 7.79 um leaves only 0.57% of room at code 0 (9.655 MHz at 85 C on ss_cold's process).
+
+The span row needs a per-code increment of at least 2.151% of C0 and the step row at most 2.2%, so
+a linear bank can never give 25.5% of span with a step under 2.17%, and the counts centre the two
+rows in that window instead. Near Q = 0.707 the -3 dB frequency follows C1 alone, so node 1's count
+sets the span and the step and node 2's sets the peaking. One node-1 unit moves the increment by
+about 1.1% and the span by about 0.19%, coarser than the window's room. The larger unit raised the
+increment by about 0.14%, because the MIM grew while the cells' and the wiring's share of C0 did
+not, so node 1's top-plate straps are 6.8 um wide over the fixed units, against 4.6 um in node 2.
+There they couple to the vss sheet in the row gaps, which adds to C0 but hardly to the step and
+takes that 0.14% back. Both rows then keep the margins they had with the 7.7 um unit.
 
 ![pb_capbank1 layout](doc/pb_capbank1_layout.png)
 
@@ -285,7 +355,7 @@ make layout     # draws every cell from its script in layout/ into build/layout/
 make antenna    # Magic's antenna check on every drawn cell; any violation fails
 make            # the main benches (tune, function, hd3, noise, power) at tt, on the extracted cells
 make test       # the measurement code's tests, then signoff run on every configuration in signoff/
-make crossings  # each block's shortest bench and trim at the crossings, written to doc/crossings.md
+make crossings  # each block's shortest bench, trim and reach at the crossings, written to doc/crossings.md
 make layout-png # doc/CELL_layout.png of every drawn cell from the built GDS
 make replica    # the headroom bench's replica devices, after any change to the cells
 make models     # the Verilog-A model, compiled by OpenVAF into build/models/
@@ -294,10 +364,10 @@ python3 benches/cputime.py build/signoff/lpf         # runs and single-threaded 
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout, runs the antenna check
-and calls `make test`. A whole CI run on a clean clone of commit 8fa2dbd, with an empty HOME and CI=true, took 791 s of
-wall time on 8 cores (2026-12-21): the filter's rows took 531 s and its three planted circuit
-faults 136 s, and the drawn cells' three configurations about 1 minute together. Earlier runs, with
-only pb_gm drawn, took 1787 to 2312 s.
+and calls `make test`. A whole CI run on a clean clone of commit aefb5d1, with an empty HOME and
+CI=true, took 1454 s of wall time on 8 cores (2026-12-21): the filter's rows took 955 s and its
+three planted circuit faults 287 s, and the drawn cells' three configurations about 2 minutes
+together. The same CI on a faster machine took 791 s for commit 8fa2dbd (see CPU time).
 
 ## CPU time
 
@@ -340,33 +410,43 @@ Function at 1 ns steps read 0.48 dB in place of 0.45 dB, so it stays at 0.5 ns. 
 headroom figure moved by more than its last digit: the filter's nodes still drift by 0.1 mV
 between 2 and 5 us.
 
-The runs of the same CI run, read from each run folder's first and last file by
-`python3 benches/cputime.py build/signoff/lpf` (8 runs at once on 8 cores, so each run's time
-includes its share of the machine's contention):
+The runs of the CI run of commit aefb5d1 (the one under Results), read from each run folder's
+first and last file by `python3 benches/cputime.py build/signoff/lpf` (8 runs at once on 8 cores,
+so each run's time includes its share of the machine's contention):
 
 | Bench | Runs | Single-threaded time (s) | Longest run (s) | Limit (minutes) |
 |---|---|---|---|---|
-| offset | 90 | 1097 | 20 | 5 |
-| trim | 3 | 492 | 190 | 20 |
-| model | 3 | 440 | 164 | 20 |
-| tune | 18 | 400 | 30 | 5 |
-| function | 3 | 302 | 103 | 10 |
-| startup | 6 | 278 | 71 | 10 |
-| hd3 | 3 | 266 | 91 | 10 |
-| cmloop | 3 | 128 | 54 | 5 |
-| noise | 3 | 60 | 30 | 5 |
-| headroom | 3 | 49 | 19 | 5 |
-| power | 1 | 14 | 14 | 5 |
-| gmcell | 3 | 7 | 3 | 5 |
-| rows, total | 139 | 3533 | | |
-| fault no_startup | 6 | 180 | 54 | |
-| fault degeneration_half | 1 | 122 | 122 | |
-| fault damping_polarity | 1 | 94 | 94 | |
-| faults, total | 8 | 396 | | |
+| offset | 90 | 1543 | 23 | 5 |
+| trim | 3 | 883 | 325 | 20 |
+| model | 3 | 873 | 371 | 30 |
+| tune | 18 | 773 | 51 | 5 |
+| function | 3 | 512 | 182 | 15 |
+| startup | 6 | 443 | 114 | 10 |
+| hd3 | 3 | 407 | 149 | 10 |
+| reach | 9 | 202 | 28 | 5 |
+| cmloop | 3 | 170 | 65 | 5 |
+| noise | 3 | 95 | 37 | 5 |
+| headroom | 3 | 88 | 38 | 5 |
+| codeload | 3 | 75 | 32 | 5 |
+| power | 1 | 18 | 18 | 5 |
+| gmcell | 3 | 10 | 4 | 5 |
+| rows, total | 151 | 6091 | | |
+| fault no_startup | 6 | 344 | 90 | |
+| fault degeneration_half | 1 | 198 | 198 | |
+| fault damping_polarity | 1 | 147 | 147 | |
+| faults, total | 8 | 689 | | |
 
-The drawn cells' own benches (gmphase, biasstart, bank) add 20 s over 12 runs, and the
-bias.toml fault 12 s. Every bench's limit is at least three times its longest run here. The same
-rows took about 9900 s in the earlier CI run with only pb_gm drawn, read the same way.
+The drawn cells' own benches (gmphase, biasstart, bank) add 34 s over 12 runs, and the
+bias.toml fault 16 s. Every bench's limit is at least three times its longest run here. The model
+and function benches had 20 and 10 minutes, which their longest runs here (371 and 182 s) came
+within 10% of at three times, so they now have 30 and 15.
+
+This machine is slower than the one of the earlier CI run, which read 3533 s for the rows and 791 s
+for all of CI. A trim run at tt of commit 5b5e054, the tree before the trim range was centred,
+took 216 s on it beside 221 s for commit aefb5d1, both run at once while the machine had other
+work. The rise in the table is therefore the machine's, apart from the two new benches, reach and
+codeload, which add 277 s. On this machine the rows' total is over the 4000 s the plan set for the
+drawn leaves and CI's 1454 s of wall time is over its 15-minute aim.
 
 ## Layout of the repository
 
@@ -383,16 +463,17 @@ rows took about 9900 s in the earlier CI run with only pb_gm drawn, read the sam
 | doc/ | The datasheet, the design review table, the design failures met so far, the crossing runs and the layout pictures |
 
 The benches are the ones the limits file names (tune, trim, function, hd3, noise, offset, power,
-cmloop, startup, and model, a command bench in benches/model/), gmcell and gmphase, which print
-the phase of one cell's G at 10 MHz (biased by pb_bias, and by a poly resistor from vdd), headroom,
-and the drawn cells' own benches, bank (each bank's capacitance at every code) and biasstart
-(pb_bias alone from a supply ramp). pb_lpf is pb_bias and one instance of pb_lpf_open, which brings
-out each node's common-mode sense, each cell's reference input and each cell's supply. The cmloop
-bench uses it to break both cells' common-mode sense of a node with one injection, and the offset
-bench to read each cell's reference through a 0 V source and its folding-branch current from its
-own supply current, so no bench probes a device inside an extracted cell. The headroom bench
-drives a copy of every device at the node voltages of the running filter, because the extracted
-cells' devices cannot be probed.
+cmloop, startup, and model, a command bench in benches/model/), gmcell and gmphase, which print the
+phase of one cell's G at 10 MHz (biased by pb_bias, and by a poly resistor from vdd), headroom,
+reach (the cutoff at codes 0 and 31), codeload (the common mode after the first code loads from
+power-up), and the drawn cells' own benches, bank (each side's capacitance of each bank at every
+code) and biasstart (pb_bias alone from a supply ramp). pb_lpf is pb_bias and one instance of
+pb_lpf_open, which brings out each node's common-mode sense, each cell's reference input and each
+cell's supply. The cmloop bench uses it to break both cells' common-mode sense of a node with one
+injection, and the offset bench to read each cell's reference through a 0 V source and its
+folding-branch current from its own supply current, so no bench probes a device inside an extracted
+cell. The headroom bench drives a copy of every device at the node voltages of the running filter,
+because the extracted cells' devices cannot be probed.
 
 Five planted faults are [[fault]] entries that sign-off applies to a copy: the damping cell's
 inputs crossed (must fail function_tt), the start-up device wired to the wrong node in pb_bias's
