@@ -141,6 +141,16 @@ def read(run, corner="tt"):
     return datasheet.read_benches(datasheet.Runs([run]), corner, CONDITIONS, ROWS)
 
 
+def edit_values(run, old, new):
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace(old, new))
+
+
+def drop_values(run, start):
+    path = run / "spec" / "values.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith(start)))
+
+
 # integrated noise
 
 def test_white_noise_integrates_to_density_times_root_bandwidth():
@@ -258,24 +268,21 @@ def test_missing_file_is_named(tmp_path):
 
 def test_values_without_a_row_fail(tmp_path):
     run = write_run(tmp_path / "run")
-    path = run / "spec" / "values.csv"
-    path.write_text("".join(line for line in path.read_text().splitlines(True) if not line.startswith("hd3,")))
+    drop_values(run, "hd3,")
     with pytest.raises(DatasheetError, match="no row hd3 at tt"):
         read(run)
 
 
 def test_values_with_an_unparsable_number_fail(tmp_path):
     run = write_run(tmp_path / "run")
-    path = run / "spec" / "values.csv"
-    path.write_text(path.read_text().replace('gain,"tt",-0.08', 'gain,"tt",-0.08x'))
+    edit_values(run, 'gain,"tt",-0.08', 'gain,"tt",-0.08x')
     with pytest.raises(DatasheetError, match="not a number"):
         datasheet.Runs([run])
 
 
 def test_values_in_another_unit_fail(tmp_path):
     run = write_run(tmp_path / "run")
-    path = run / "spec" / "values.csv"
-    path.write_text(path.read_text().replace("4.8,mW", "4800,uW"))
+    edit_values(run, "4.8,mW", "4800,uW")
     with pytest.raises(DatasheetError, match="power at tt is in uW, mW expected"):
         read(run)
 
@@ -616,9 +623,7 @@ def test_reach_is_read_at_each_temperature(tmp_path):
 
 def test_reach_without_a_temperature_fails(tmp_path):
     run = write_run(tmp_path / "run")
-    path = run / "spec" / "values.csv"
-    path.write_text("".join(line for line in path.read_text().splitlines(True)
-                            if not line.startswith('reach_code31,"tt temp=85"')))
+    drop_values(run, 'reach_code31,"tt temp=85"')
     with pytest.raises(DatasheetError, match="no row reach_code31 at tt temp=85"):
         read(run)
 
@@ -633,8 +638,7 @@ def test_code_loads_are_read_with_their_signs(tmp_path):
 
 def test_code_load_row_that_is_not_the_worst_load_fails(tmp_path):
     run = write_run(tmp_path / "run")
-    path = run / "spec" / "values.csv"
-    path.write_text(path.read_text().replace('code_load,"tt",4.8', 'code_load,"tt",3.9'))
+    edit_values(run, 'code_load,"tt",4.8', 'code_load,"tt",3.9')
     with pytest.raises(DatasheetError, match="the loads give 4.8 mV at worst, the row 3.9 mV"):
         read(run)
 
