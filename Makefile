@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := tune function hd3 noise power
 
-.PHONY: all bench test pytest signoff layout layout-png replica crossings models datasheet clean
+.PHONY: all bench test pytest signoff layout layout-png replica crossings models datasheet clean cosim cosim-check
 
 all: bench
 
@@ -67,6 +67,18 @@ build/models/%.osdi: models/%.va
 RUN ?= build/signoff/lpf
 datasheet: models
 	$(PYTHON) benches/datasheet.py --run $(RUN) --name "$(RUN_NAME)"
+
+# tuning loop's controller for ngspice's d_cosim (Icarus), and a short deck that runs it
+RTL := rtl/pb_tune_ctrl.sv
+
+cosim: build/cosim/pb_tune_cosim
+
+build/cosim/pb_tune_cosim: rtl/pb_tune_cosim.sv $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ rtl/pb_tune_cosim.sv $(RTL)
+
+cosim-check: cosim
+	ngspice -b benches/logic/cosim_check.sp
 
 clean:
 	rm -rf build
