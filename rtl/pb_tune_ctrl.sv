@@ -4,6 +4,8 @@
 // The filter's code register loads the result only when a run ends, and while rst_n is low the code
 // and the master's trial code are both 31, so every bank switch is on.
 
+`timescale 1ns / 1ps
+
 module pb_tune_ctrl (
     input  logic       clk,
     input  logic       rst_n,
