@@ -1,4 +1,4 @@
-# pleatbiquad: drawn transconductor, benches at the typical corner, project tests and sign-off
+# pleatbiquad: drawn transconductor, benches at the typical corner, the tuning loop's logic, project tests and sign-off
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -6,7 +6,7 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := tune function hd3 noise power
 
-.PHONY: all bench test pytest signoff layout layout-png replica crossings models datasheet clean cosim cosim-check
+.PHONY: all bench test pytest signoff layout layout-png replica crossings models datasheet clean cosim cosim-check logic flow
 
 all: bench
 
@@ -67,6 +67,13 @@ build/models/%.osdi: models/%.va
 RUN ?= build/signoff/lpf
 datasheet: models
 	$(PYTHON) benches/datasheet.py --run $(RUN) --name "$(RUN_NAME)"
+
+# tuning loop's controller: its testbench and reset test in Icarus, and the OpenROAD flow
+logic:
+	$(PYTHON) benches/logic/run.py
+
+flow:
+	bash flow/run.sh
 
 # tuning loop's controller for ngspice's d_cosim (Icarus), and a short deck that runs it
 RTL := rtl/pb_tune_ctrl.sv
