@@ -369,3 +369,12 @@ couple to the vss sheet in the row gaps. The extracted node-1 bank then reads 12
 278.8 fF of step at tt, and the filter 25.182 to 25.237% of span and 2.176 to 2.185% of step over
 the corners, inside the margins the 7.7 um banks had. A 7.2 um strap with a 7.77 um unit gave a
 span of 25.178% at ss_cold, just under the earlier 25.179%.
+
+Tuning loop logic left with two routing violations
+--------------------------------------------------
+The first flow run of pb_tune_ctrl used the stock 1 um core margin, which gave a 70.6 um die for
+the 40% utilisation. The detailed router stopped improving at two met3 spacing violations between
+the busy pin on the die's right edge and a VSS via stack of the power grid at the core edge, and
+was still trying after five minutes of stubborn-tile iterations. With a 4 um core margin
+(CORE_MARGIN in flow/config.mk) the pins sit clear of the grid and routing ends clean after six
+iterations.

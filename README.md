@@ -341,10 +341,115 @@ The subcircuit has the pins of pb_lpf and holds no ADC load, so the deck adds it
 transients with `.option method=gear`: the bank's switch time constant (about 57 ps) is far below a
 useful step, and under the trapezoidal rule a tone run at ss_cold did not finish.
 
+## Tuning loop logic
+
+The tuning loop's controller, pb_tune_ctrl (rtl/pb_tune_ctrl.sv), runs from the reference clock and
+finds the trim code with a 5-bit successive-approximation search, MSB first. Each trial sets one bit
+of the master's bank on top of the bits already kept, zeroes the master, integrates for N reference
+cycles (T = 100 ns at every reference) and strobes the comparator. A decision of 1 means that the
+master's voltage passed the threshold, so G / C is too high and the bit is kept. The search ends on
+the largest code whose decision is still 1, and only then does the filter's code register load it,
+so the filter never passes signal through a trial code.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Reference clock, 20, 40 or 80 MHz |
+| rst_n | in | Asynchronous reset, active low, released through two flops |
+| start | in | A rising edge starts a run, ignored while busy; asynchronous, synchronised by two flops |
+| auto | in | High: code is the loop's register. Low (manual mode): code is code_in and the loop is idle |
+| ref_sel[1:0] | in | N = 2, 4 or 8 for 0, 1 or 2 (3 gives 8), read when a run starts |
+| code_in[4:0] | in | Manual code |
+| decision | in | The comparator's held decision, 1 when the master is above the threshold |
+| code[4:0] | out | To the filter's t0 to t4: 31 while rst_n is low, then the register (13 after reset) or code_in |
+| trial[4:0] | out | To the master's bank: the SAR with the bit under test set during a run, 31 otherwise |
+| busy | out | High during a run |
+| done | out | High from the end of a run until the next start, low after reset until the first run ends |
+| zero | out | Master's capacitors shorted and its inputs at the string's midpoint; high while idle |
+| integrate, chop, strobe | out | Phases of a trial, low while idle |
+
+Every output but code comes straight from a flop. One trial takes N + 3 cycles, so a run takes
+5 (N + 3) cycles (25, 35 or 55, which is 1.25, 0.875 and 0.69 us at 20, 40 and 80 MHz):
+
+| Cycles | zero | integrate | chop | strobe |
+|---|---|---|---|---|
+| 2 | 1 | 0 | 0 | 0 |
+| N / 2 | 0 | 1 | 0 | 0 |
+| N / 2 | 0 | 1 | 1 | 0 |
+| 1 | 0 | 0 | 0 | 1 |
+
+Strobe rises on the edge on which integrate falls, so the comparator samples after exactly N
+cycles, and the decision is read on the edge that ends the strobe cycle.
+
+A run starts by itself once rst_n is released with auto high, so the loop tunes at power-up without a
+start pulse. If auto is low at release, that first run waits until auto goes high. While rst_n is low,
+code and trial are both 31 and every bank switch is on (see Power-up). Taking auto low during a run
+abandons it and the register keeps its old value.
+
+### Checks
+
+The logic bench (`make logic`, benches/logic/run.py) compiles two testbenches in Icarus
+(`iverilog -g2012`) and prints `failures = N` and `x_outputs = N`. It exits non-zero, with no figure
+printed, on a compile error, a missing tool or a log without its figure line.
+
+rtl/tb/pb_tune_tb.sv wraps the controller in a model of the master and its comparator. The model
+integrates only while integrate is high, adds the signal on every such cycle and the master's offset
+with the sign of the chop, and decides trial <= target when the strobe rises, for one clock period.
+A trial decides correctly only after at least 2 zero cycles, N integration cycles with the chop in
+the second half, and a strobe right after them; any other sequence is a counted failure and gives
+the opposite decision. The bench searches every target from -1 to 32 at every ref_sel (codes 0 and
+31 at the ends), and checks the power-up run, a reset in mid-run (code 31 while low, 13 after), a
+start while busy, manual mode with an abandoned run, and that code never moves during a run. A bench
+that does not reach its end reports a non-zero count. rtl/tb/pb_tune_reset_tb.sv drives every input
+to a known value and checks every output bit for x or z in reset, after release, in a run cut by a
+second reset and in manual mode.
+
+### Flow
+
+`make flow` (flow/run.sh) runs the kit's stock OpenROAD-flow-scripts for sky130hd from flow/config.mk
+and flow/pb_tune_ctrl.sdc, with everything written under build/flow (the GDS is
+build/flow/results/sky130hd/pb_tune_ctrl/base/6_final.gds). The SDC sets the 80 MHz clock
+(12.5 ns), a 5% derate (early 0.95, late 1.05) and 20% of the period for the timed inputs and
+outputs, and leaves start and rst_n untimed because each has its own synchroniser. The flow repairs
+the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together. After it, OpenSTA
+reads 6_final.odb with its SPEF and one corner at a time, and flow/report.py prints the worst setup
+and hold slack of the two, the violations (routing DRC, antenna, and maximum slew, capacitance and
+fanout) and the cell area, taps included.
+
+| Figure | Value |
+|---|---|
+| Violations | 0 |
+| Worst setup slack (ns) | 5.04, slow corner, auto to code |
+| Worst hold slack (ns) | 0.097, fast corner, removal of trial[3] from the reset synchroniser |
+| Cell area (um2) | 2326 (37 flops) |
+| Run time of `make flow` | 5.5 minutes |
+
+### Co-simulation in ngspice
+
+rtl/pb_tune_cosim.sv wraps the controller in one input and one output vector for ngspice's d_cosim,
+because the Icarus interface reorders separate ports. `make cosim` builds build/cosim/pb_tune_cosim
+with `iverilog -g2012`, and `make cosim-check` runs benches/logic/cosim_check.sp, which brings the
+controller out of reset at 40 MHz with a decision pattern that leaves code 21 and prints the code in
+reset (31), before the run ends (13) and after it. A vector maps onto the instance's node list most
+significant bit first:
+
+| Vector | Bits, most significant first |
+|---|---|
+| in[11:0] | clk, rst_n, start, auto, ref_sel[1], ref_sel[0], code_in[4] to code_in[0], decision |
+| out[15:0] | code[4] to code[0], trial[4] to trial[0], zero, integrate, chop, strobe, busy, done |
+
+```
+acosim [d_clk d_rst_n d_start d_auto d_rs1 d_rs0 d_ci4 d_ci3 d_ci2 d_ci1 d_ci0 d_dec]
++ [d_c4 d_c3 d_c2 d_c1 d_c0 d_t4 d_t3 d_t2 d_t1 d_t0 d_zero d_integrate d_chop d_strobe d_busy d_done]
++ tune_ctrl
+.model tune_ctrl d_cosim simulation = "/usr/local/lib/ngspice/ivlng.so"
++ sim_args = ["build/cosim/pb_tune_cosim"]
+```
+
 ## Setup and use
 
-The project needs ngspice 45, OpenVAF, the sky130A kit under `$PDK_ROOT`, Magic, Netgen and KLayout
-with its Python module (the flow's `$PYTHON_EXE` has it), Python 3 with numpy, matplotlib and
+The project needs ngspice 45 with its Icarus interface (ivlng), OpenVAF, Icarus Verilog 13, the
+sky130A kit under `$PDK_ROOT`, the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and
+KLayout with its Python module (the flow's `$PYTHON_EXE` has it), Python 3 with numpy, matplotlib and
 pytest, and `signoff`, the project's sign-off tool, which runs the benches at every corner, checks
 the layout (DRC, LVS, extraction) and judges the rows of the specification. Only a run whose last
 line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in
@@ -360,6 +465,10 @@ make layout-png # doc/CELL_layout.png of every drawn cell from the built GDS
 make replica    # the headroom bench's replica devices, after any change to the cells
 make models     # the Verilog-A model, compiled by OpenVAF into build/models/
 make datasheet RUN=build/signoff/lpf RUN_NAME="..."   # doc/datasheet.md from one sign-off run
+make logic      # the tuning loop's testbench and reset test in Icarus
+make flow       # the tuning loop's logic through the OpenROAD flow, with its slack, violations and area
+make cosim      # the logic for ngspice's d_cosim, in build/cosim/
+make cosim-check  # a short ngspice deck that runs it through a power-up search
 python3 benches/cputime.py build/signoff/lpf         # runs and single-threaded time of each bench
 ```
 
@@ -456,9 +565,13 @@ drawn leaves and CI's 1454 s of wall time is over its 15-minute aim.
 | layout/ | One script per drawn cell (pb_gm.py, pb_bias.py, and pb_capbank.py for both banks) with Magic's device generators, the antenna check and the script that renders a cell |
 | benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), the headroom bench's generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
 | benches/post/ | The measurement code that turns each bench's data into its figures, the model's characterisation code, and the replica generator |
+| benches/logic/ | The logic bench's command, and the deck that runs the logic through d_cosim |
 | benches/model/ | The model bench: block decks of pb_gm and the two banks, the transistor and model filters at every code, and the script that runs them |
 | models/ | The Verilog-A transconductor and trim bank, the model filter subcircuit, and each corner's values (models/corners/, generated) |
-| signoff/ | The sign-off configurations (lpf.toml for the filter, gm.toml, bias.toml and bank.toml for the drawn cells), the locked limits (exact copies of lpf.limits.toml and tune.limits.toml) and the pending list |
+| rtl/ | The tuning loop's controller (pb_tune_ctrl) and its d_cosim wrapper |
+| rtl/tb/ | The controller's self-checking testbench and its reset test |
+| flow/ | The OpenROAD flow's configuration, SDC, run script, OpenSTA script and report reader |
+| signoff/ | The sign-off configurations (lpf.toml for the filter, tune.toml for the tuning loop, gm.toml, bias.toml and bank.toml for the drawn cells), the locked limits (exact copies of lpf.limits.toml and tune.limits.toml) and the pending list |
 | tests/ | Tests of the measurement code; tests/cases/ holds the inputs the project wrote for them, tests/faults/ the planted faults |
 | doc/ | The datasheet, the design review table, the design failures met so far, the crossing runs and the layout pictures |
 
@@ -481,4 +594,5 @@ schematic and layout together (must fail startup at both ramps and every corner 
 bias_startup in bias.toml), both degeneration halves drawn and netlisted at half
 length (must fail model_trim, the model's cutoff at the trimmed code, which the model only sees
 through its characterisation) and one pair of input fingers drawn onto the other folding node
-(must fail LVS in gm.toml).
+(must fail LVS in gm.toml). tune.toml plants one in the tuning loop's logic: the controller keeps
+the trial bit on the wrong comparator polarity (must fail logic_bench).
