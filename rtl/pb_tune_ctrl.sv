@@ -86,6 +86,8 @@ module pb_tune_ctrl (
             sar_next       = 5'd0;
             power_up_next  = 1'b0;
             done_next      = 1'b0;
+
+            // last integration cycle, N - 1
             case (ref_sel)
                 2'd0:    last_next = 3'd1;
                 2'd1:    last_next = 3'd3;
