@@ -177,7 +177,10 @@ module pb_tune_ctrl (
             busy      <= phase_next != IDLE;
             zero      <= phase_next == IDLE || phase_next == ZERO;
             integrate <= phase_next == INTEGRATE;
-            chop      <= phase_next == INTEGRATE && count_next > (last_next >> 1);
+            // Chop holds through the strobe cycle, so the master's output switches never move
+            // while the comparator decides.
+            chop      <= (phase_next == INTEGRATE && count_next > (last_next >> 1))
+                         || phase_next == STROBE;
             strobe    <= phase_next == STROBE;
         end
     end

@@ -64,7 +64,8 @@ module pb_tune_tb;
     always @(posedge clk) begin
         if (rst_n) begin
             if (zero && integrate) fail("zero and integrate both high");
-            if (chop && !integrate) fail("chop high outside integration");
+            if (chop && !integrate && !strobe) fail("chop high outside integration and strobe");
+            if (strobe && !chop) fail("chop low in the strobe cycle");
             if (strobe && (zero || integrate)) fail("strobe overlaps zero or integrate");
 
             if (zero) begin

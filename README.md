@@ -375,10 +375,11 @@ Every output but code comes straight from a flop. One trial takes N + 3 cycles, 
 | 2 | 1 | 0 | 0 | 0 |
 | N / 2 | 0 | 1 | 0 | 0 |
 | N / 2 | 0 | 1 | 1 | 0 |
-| 1 | 0 | 0 | 0 | 1 |
+| 1 | 0 | 0 | 1 | 1 |
 
 Strobe rises on the edge on which integrate falls, so the comparator samples after exactly N
-cycles, and the decision is read on the edge that ends the strobe cycle.
+cycles, and the decision is read on the edge that ends the strobe cycle. Chop stays high through the
+strobe cycle, so the master's output switches do not move while the comparator decides.
 
 A run starts by itself once rst_n is released with auto high, so the loop tunes at power-up without a
 start pulse. If auto is low at release, that first run waits until auto goes high. While rst_n is low,
