@@ -1,0 +1,34 @@
+* The same circuit held as the loop left it (idle, trial code 31, zero high) with the code on the
+* filter's pins, for the cutoff by AC.
+.param ramp=100n
+
+vsigp sigp ref dc 0 ac 0.5
+vsign sign ref dc 0 ac 0.5 180
+vbc4 b_c4 0 {vdd*bit4}
+vbc3 b_c3 0 {vdd*bit3}
+vbc2 b_c2 0 {vdd*bit2}
+vbc1 b_c1 0 {vdd*bit1}
+vbc0 b_c0 0 {vdd*bit0}
+vbt4 b_t4 0 {vdd}
+vbt3 b_t3 0 {vdd}
+vbt2 b_t2 0 {vdd}
+vbt1 b_t1 0 {vdd}
+vbt0 b_t0 0 {vdd}
+vbz b_zero 0 {vdd}
+vbi b_integrate 0 0
+vbh b_chop 0 0
+vbs b_strobe 0 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let offset_op_mv = (v(outp) - v(outn)) * 1e3
+let ibt_op_mv = v(ibt) * 1e3
+print offset_op_mv ibt_op_mv
+save outp outn sigp sign
+ac dec 100 1meg 100meg
+let h = (v(outp)-v(outn))/(v(sigp)-v(sign))
+wrdata loop_ac.dat h
+.endc

@@ -1,0 +1,136 @@
+"""Loop bench: the tuning loop from power-up with the logic in Icarus, then the filter's cutoff at
+the code that the loop left.
+
+Icarus cannot be started twice in one ngspice session, so the cutoff runs as a second deck on the
+same circuit. Both decks list the same devices in the same order, so a mismatch sample draws the
+same values in both, which the script checks on the filter's output offset and the master's bias.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+
+import pbmeas as meas  # noqa: E402
+from pbmeas import MeasureError  # noqa: E402
+
+BENCH = ROOT / "benches" / "loop"
+RTL = [ROOT / "rtl" / "pb_tune_cosim.sv", ROOT / "rtl" / "pb_tune_ctrl.sv"]
+
+# signoff's own session settings, as in the model bench
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# agreement of the two decks' static levels, well under one sample's spread
+OFFSET_MATCH_MV = 0.5
+BIAS_MATCH_MV = 0.5
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set")
+    return value
+
+
+def compile_logic(run):
+    binary = run / "pb_tune_cosim"
+    log = run / "iverilog.log"
+    try:
+        done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(path) for path in RTL],
+                              capture_output=True, text=True)
+    except FileNotFoundError:
+        raise MeasureError("iverilog not found on PATH") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"iverilog exits with {done.returncode}, see {log.name}")
+    return binary
+
+
+def write_deck(run, name, header, netlist, parts, substitutions):
+    lines = [f"pleatbiquad loop bench: {name}", f".include {header}", f".include {netlist}"]
+    for part in parts:
+        lines.append((BENCH / part).read_text())
+    text = "\n".join(lines) + "\n.end\n"
+    for key, value in substitutions.items():
+        text = text.replace(key, value)
+    path = run / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def ngspice(run, deck):
+    log = run / f"{deck.stem}.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exits with {done.returncode} on {deck.name}, see {log.name}")
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(("error", "fatal")) or "message:" in lowered or "can not be reused" in lowered:
+            raise MeasureError(f"{deck.name}: {line.strip()}")
+    return text
+
+
+def figures(text, names, deck):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            found[match.group(1)] = meas._number(match.group(2), f"{deck}: {match.group(1)}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{deck} printed no {', '.join(missing)}")
+    return found
+
+
+def decode(code):
+    if code != int(code) or not 0 <= code <= 31:
+        raise MeasureError(f"code {code} is not a 5-bit code")
+    return int(code)
+
+
+def measure():
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    run = pathlib.Path(environment("SIGNOFF_DIR"))
+    (run / ".spiceinit").write_text(SPICEINIT)
+    for old in run.glob("*.dat"):
+        old.unlink()
+
+    binary = compile_logic(run)
+    roots = {"$ROOT": str(ROOT), "$COSIM": str(binary)}
+    loop = ngspice(run, write_deck(run, "loop", header, netlist,
+                                   ["circuit.inc", "logic.inc", "loop.sp"], roots))
+    result = figures(loop, ["code", "run_ns", "offset_end_mv", "ibt_end_mv"], "loop.sp")
+    code = decode(result["code"])
+
+    bits = " ".join(f"bit{pin}={(code >> pin) & 1}" for pin in range(5))
+    cutoff = ngspice(run, write_deck(run, "cutoff", header, netlist,
+                                     ["circuit.inc", "cutoff.sp"], {**roots, ".param ramp=100n": f".param ramp=100n {bits}"}))
+    held = figures(cutoff, ["offset_op_mv", "ibt_op_mv"], "cutoff.sp")
+    if abs(held["offset_op_mv"] - result["offset_end_mv"]) > OFFSET_MATCH_MV:
+        raise MeasureError(f"filter offset {result['offset_end_mv']:.3f} mV after the loop but "
+                           f"{held['offset_op_mv']:.3f} mV in the cutoff deck: the decks differ")
+    if abs(held["ibt_op_mv"] - result["ibt_end_mv"]) > BIAS_MATCH_MV:
+        raise MeasureError(f"ibt at {result['ibt_end_mv']:.3f} mV after the loop but "
+                           f"{held['ibt_op_mv']:.3f} mV in the cutoff deck: the decks differ")
+
+    freq, data = meas.read_wrdata(run / "loop_ac.dat", ["h"])
+    return {"fc_mhz": meas.cutoff(freq, data["h"]) / 1e6, "code": code, "run_ns": result["run_ns"],
+            "offset_end_mv": result["offset_end_mv"], "offset_op_mv": held["offset_op_mv"]}
+
+
+meas.run(measure)
