@@ -1,6 +1,6 @@
-* pb_bias: constant-gm reference on res_high_po with start-up and four cascoded outputs
+* pb_bias: constant-gm reference on res_high_po with start-up and five cascoded outputs
 
-.subckt pb_bias ib1 ib2 ib3 ib4 vdd vss
+.subckt pb_bias ib1 ib2 ib3 ib4 ibt vdd vss
 
 * The drawing's dummy transistors and resistor strips have every terminal on vss or vdd, so
 * LVS drops them and they are not listed here.
@@ -73,6 +73,9 @@ xmpout3 psrcout3 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 
 xmpcout3 ib3 pcasc psrcout3 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpout4 psrcout4 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmpcout4 ib4 pcasc psrcout4 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* ibt, the tuning loop's master cell
+xmpout5 psrcout5 pgate vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmpcout5 ibt pcasc psrcout5 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * start-up
 * Both cascode biases are fed from pgate, so pulling pgate low starts every branch at once.

@@ -15,7 +15,7 @@ DEVICES = {
     "xmncd": ("nfet_01v8_lvt", 2, 0.5, 1),       # xmncd, xmnsa, xmsense
     "xmnct": ("nfet_01v8_lvt", 1.35, 2, 1),      # xmnct, xmnsb
     "xmstart": ("nfet_01v8", 1, 1, 1),
-    "mirror": ("pfet_01v8", 6, 2, 36),           # xmp1a..b, xmp2a..b, xmp3, xmpout1..4, two dummies
+    "mirror": ("pfet_01v8", 6, 2, 40),           # xmp1a..b, xmp2a..b, xmp3, xmpout1..5, two dummies
     "xmpc": ("pfet_01v8_lvt", 8, 0.5, 4),        # xmpc1, xmpc2
     "xmpcout": ("pfet_01v8_lvt", 8, 0.5, 2),
     "xmpcd": ("pfet_01v8_lvt", 8, 0.5, 1),
@@ -48,10 +48,12 @@ def build():
         return Device(L, gds[name])
 
     # mirror drains from the axis outward with xmp3 on the axis, so every unit's centroid lies on it
-    mirror_drains = centred(["psrc2", "psrc1", "psrcout4", "psrcout3", "psrc2", "psrc1", "psrcout2",
-                             "psrcout1"], "ncasc")
+    # The fifth output (ibt) has a drain on each side between psrc1 and psrcout2, with the same
+    # neighbours as psrcout4, so it matches the filter's four outputs as they match each other.
+    mirror_drains = centred(["psrc2", "psrc1", "psrcout4", "psrcout3", "psrc2", "psrc1", "psrcout5",
+                             "psrcout2", "psrcout1"], "ncasc")
     if len(mirror_drains) * 2 + 2 != DEVICES["mirror"][3]:
-        sys.exit("the mirror row is drawn for 17 drains of two fingers each")
+        sys.exit("the mirror row is drawn for 19 drains of two fingers each")
 
     # rows, left to right: the resistor beside the gm array, which sits on the axis under the
     # mirror, and start-up and cascode bias at the right-hand end
@@ -62,7 +64,8 @@ def build():
     nmos = gm + nbias + start
     res = [dev("res")]
     res[0].place(left=extent(gm).left - 3.0 - res[0].bbox().width())
-    casc = row([dev(name) for name in ("xmpcout", "xmpcout", "xmpc", "xmpc", "xmpcout", "xmpcout")])
+    # ibt's cascode on the axis between xmpc1 and xmpc2, under its own drains' centroid
+    casc = row([dev(name) for name in ("xmpcout", "xmpcout", "xmpc", "xmpcout", "xmpc", "xmpcout", "xmpcout")])
     pbias = row([dev("xmpcd"), dev("xmpct")] + [dev("xmpull") for _ in range(4)], extent(casc).right + 1.5)
     mirror = row([dev("mirror")])
     pmos = casc + pbias
@@ -97,7 +100,8 @@ def build():
 
     # PMOS cascodes and their bias, start-up pull-up stack
     nets = [(["psrcout1", "ib1", "psrcout1"], ["pcasc"] * 2), (["psrcout2", "ib2", "psrcout2"], ["pcasc"] * 2),
-            (["psrc1", "ngate"] * 2 + ["psrc1"], ["pcasc"] * 4), (["psrc2", "pgate"] * 2 + ["psrc2"], ["pcasc"] * 4),
+            (["psrc1", "ngate"] * 2 + ["psrc1"], ["pcasc"] * 4), (["psrcout5", "ibt", "psrcout5"], ["pcasc"] * 2),
+            (["psrc2", "pgate"] * 2 + ["psrc2"], ["pcasc"] * 4),
             (["psrcout3", "ib3", "psrcout3"], ["pcasc"] * 2), (["psrcout4", "ib4", "psrcout4"], ["pcasc"] * 2),
             (["ptriode", "pcasc"], ["pcasc"]), (["vdd", "ptriode"], ["pcasc"]),
             (["vdd", "pull1"], ["vss"]), (["pull1", "pull2"], ["vss"]), (["pull2", "pull3"], ["vss"]),
@@ -154,7 +158,7 @@ def build():
     # ports: supplies on their verticals, outputs on their tracks
     for net in ("vdd", "vss"):
         L.port(net)
-    for net in ("ib1", "ib2", "ib3", "ib4"):
+    for net in ("ib1", "ib2", "ib3", "ib4", "ibt"):
         ch["p_sd"].port(net)
 
     path = os.path.join(OUT, "pb_bias.gds")

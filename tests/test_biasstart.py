@@ -11,6 +11,7 @@ IB = 19.5e-6
 IDD = 180e-6
 STEP = 5e-9
 TAU = 1e-6
+OUTPUTS = 5
 
 
 def figures(folder, ramp="100n"):
@@ -21,7 +22,7 @@ def fails(folder, message, **env):
     return post_fails("biasstart", folder, message, **env)
 
 
-def write_operating_point(folder, currents=(IB,) * 4, idd=IDD):
+def write_operating_point(folder, currents=(IB,) * OUTPUTS, idd=IDD):
     pairs = [(f"i{k}", value) for k, value in enumerate(currents, start=1)] + [("idd", idd)]
     benchdata.write_params(folder / "biasstart_op.dat", pairs)
 
@@ -31,7 +32,7 @@ def write_record(folder, ramp=100e-9, stop=12e-6, change=None):
     The operating point holds the steady currents."""
     time = np.concatenate((np.linspace(0, ramp, 11)[:-1], ramp + STEP * np.arange(round(stop / STEP) + 1)))
     up = np.clip(time / ramp, 0, 1)
-    data = {f"i{k}": IB * up for k in range(1, 5)}
+    data = {f"i{k}": IB * up for k in range(1, OUTPUTS + 1)}
     data["idd"] = IDD * up
     if change:
         change(time - ramp, data)
@@ -53,13 +54,13 @@ def test_steady(tmp_path, ramp, seconds):
     values, stderr = figures(tmp_path, ramp)
     assert values == {"settle_us": 0.0, "ib_ua": 19.5, "idd_ua": 180.0, "ib_op_ua": 19.5,
                       "settled_error_pct": 0.0, "settled_error1_pct": 0.0, "settled_error2_pct": 0.0,
-                      "settled_error3_pct": 0.0, "settled_error4_pct": 0.0}
+                      "settled_error3_pct": 0.0, "settled_error4_pct": 0.0, "settled_error5_pct": 0.0}
     assert stderr == ""
 
 
 def test_outputs_decay(tmp_path):
     def decay(after, data):
-        for k in range(1, 5):
+        for k in range(1, OUTPUTS + 1):
             data[f"i{k}"] = data[f"i{k}"] * (1 + 0.3 * np.exp(-np.maximum(after, 0) / TAU))
 
     write_record(tmp_path, change=decay)
@@ -99,7 +100,7 @@ def test_late_step(tmp_path, late):
 @pytest.mark.parametrize("level, starts", [(5.1e-6, True), (4.9e-6, False), (1e-10, False), (-IB, False)])
 def test_output_level(tmp_path, level, starts):
     def dead(after, data):
-        for k in range(1, 5):
+        for k in range(1, OUTPUTS + 1):
             data[f"i{k}"] = np.full(len(after), level)
         data["idd"] = np.full(len(after), 5e-7)
 
@@ -112,8 +113,8 @@ def test_output_level(tmp_path, level, starts):
 
 # one output apart from the others, high and low, first and last
 
-@pytest.mark.parametrize("which", ["i1", "i4"])
-@pytest.mark.parametrize("ratio, settled", [(1.066, True), (1.07, False), (0.935, True), (0.93, False)])
+@pytest.mark.parametrize("which", ["i1", "i5"])
+@pytest.mark.parametrize("ratio, settled", [(1.062, True), (1.065, False), (0.939, True), (0.937, False)])
 def test_output_spread(tmp_path, which, ratio, settled):
     def apart(after, data):
         data[which] = data[which] * ratio
@@ -122,7 +123,7 @@ def test_output_spread(tmp_path, which, ratio, settled):
     if settled:
         values, _ = figures(tmp_path)
         assert values["settle_us"] == 0.0
-        assert values["ib_ua"] == pytest.approx(19.5 * (3 + ratio) / 4, abs=1e-4)
+        assert values["ib_ua"] == pytest.approx(19.5 * (4 + ratio) / 5, abs=1e-4)
     else:
         never(tmp_path, "output spread")
 
@@ -133,7 +134,7 @@ def test_output_spread(tmp_path, which, ratio, settled):
 def test_output_drift(tmp_path, rate, crossing):
     # within 5% of the last sample from 12 us - 0.05 (1 + 12 us rate) / rate
     def creep(after, data):
-        for k in range(1, 5):
+        for k in range(1, OUTPUTS + 1):
             data[f"i{k}"] = data[f"i{k}"] * (1 + rate * np.maximum(after, 0))
 
     write_record(tmp_path, change=creep)
@@ -168,41 +169,42 @@ def scale_outputs(ratios):
 
 @pytest.mark.parametrize("ratio", [1.03, 0.97])
 def test_settled_departure(tmp_path, ratio):
-    write_record(tmp_path, change=scale_outputs([1, ratio, 1, 1]))
+    write_record(tmp_path, change=scale_outputs([1, ratio, 1, 1, 1]))
     values, _ = figures(tmp_path)
     assert values["settle_us"] == 0.0
     assert values["settled_error2_pct"] == pytest.approx(100 * (ratio - 1), abs=1e-4)
     assert values["settled_error_pct"] == pytest.approx(3, abs=1e-4)
-    for k in (1, 3, 4):
+    for k in (1, 3, 4, 5):
         assert values[f"settled_error{k}_pct"] == pytest.approx(0, abs=1e-4)
 
 
 @pytest.mark.parametrize("first, last", [(1.015, 0.975), (0.975, 1.015)])
 def test_settled_worst(tmp_path, first, last):
-    write_record(tmp_path, change=scale_outputs([first, 1, 1, last]))
+    write_record(tmp_path, change=scale_outputs([first, 1, 1, 1, last]))
     values, _ = figures(tmp_path)
     assert values["settled_error_pct"] == pytest.approx(2.5, abs=1e-4)
     assert values["settled_error1_pct"] == pytest.approx(100 * (first - 1), abs=1e-4)
-    assert values["settled_error4_pct"] == pytest.approx(100 * (last - 1), abs=1e-4)
+    assert values["settled_error5_pct"] == pytest.approx(100 * (last - 1), abs=1e-4)
 
 
 def test_settled_against_own_output(tmp_path):
     # every output settles at IB, the operating point has them apart
     write_record(tmp_path)
-    write_operating_point(tmp_path, (IB, 0.98 * IB, 1.05 * IB, IB / 2))
+    write_operating_point(tmp_path, (IB, 0.98 * IB, 1.05 * IB, IB, IB / 2))
     values, _ = figures(tmp_path)
     assert values["settled_error1_pct"] == pytest.approx(0, abs=1e-4)
     assert values["settled_error2_pct"] == pytest.approx(100 / 0.98 - 100, abs=1e-4)
     assert values["settled_error3_pct"] == pytest.approx(100 / 1.05 - 100, abs=1e-4)
-    assert values["settled_error4_pct"] == pytest.approx(100, abs=1e-4)
+    assert values["settled_error4_pct"] == pytest.approx(0, abs=1e-4)
+    assert values["settled_error5_pct"] == pytest.approx(100, abs=1e-4)
     assert values["settled_error_pct"] == pytest.approx(100, abs=1e-4)
-    assert values["ib_op_ua"] == pytest.approx(19.5 * 3.53 / 4, abs=1e-4)
+    assert values["ib_op_ua"] == pytest.approx(19.5 * 4.53 / 5, abs=1e-4)
 
 
 def test_stays_off_after_ramp(tmp_path):
     # the operating point finds the cell on while the transient never starts it
     def dead(after, data):
-        for k in range(1, 5):
+        for k in range(1, OUTPUTS + 1):
             data[f"i{k}"] = np.full(len(after), 1e-10)
         data["idd"] = np.full(len(after), 5e-7)
 
@@ -213,11 +215,11 @@ def test_stays_off_after_ramp(tmp_path):
     assert values["settled_error3_pct"] == pytest.approx(-100, abs=1e-3)
 
 
-@pytest.mark.parametrize("which", [1, 4])
+@pytest.mark.parametrize("which", [1, 5])
 @pytest.mark.parametrize("level, on", [(5.1e-6, True), (4.9e-6, False), (0.0, False), (-IB, False)])
 def test_operating_point_off(tmp_path, which, level, on):
     write_record(tmp_path)
-    currents = [IB] * 4
+    currents = [IB] * OUTPUTS
     currents[which - 1] = level
     write_operating_point(tmp_path, currents)
     if on:
@@ -236,6 +238,9 @@ def test_rejects_operating_point(tmp_path):
 
     path.write_text("".join(lines[:2] + lines[3:]))
     fails(tmp_path, "0 values of i3, 1 expected", SIGNOFF_RAMP="100n")
+
+    path.write_text("".join(lines[:4] + lines[5:]))
+    fails(tmp_path, "0 values of i5, 1 expected", SIGNOFF_RAMP="100n")
 
     path.write_text("".join(lines + lines[1:2]))
     fails(tmp_path, "2 values of i2, 1 expected", SIGNOFF_RAMP="100n")
@@ -277,13 +282,16 @@ def test_rejects_data(tmp_path):
     path.write_text(lines[0].replace("idd", "ivdd") + "".join(lines[1:]))
     fails(tmp_path, "no column idd", SIGNOFF_RAMP="100n")
 
+    path.write_text(lines[0].replace("i5", "i6") + "".join(lines[1:]))
+    fails(tmp_path, "no column i5", SIGNOFF_RAMP="100n")
+
     garbled = lines[500].split()
     garbled[2] = "1.9e-05x"
     path.write_text("".join(lines[:500]) + " ".join(garbled) + "\n" + "".join(lines[501:]))
     fails(tmp_path, "line 501: '1.9e-05x' is not a number", SIGNOFF_RAMP="100n")
 
     path.write_text("".join(lines[:500]) + " ".join(lines[500].split()[:4]) + "\n")
-    fails(tmp_path, "line 501: 4 fields, 6 expected", SIGNOFF_RAMP="100n")
+    fails(tmp_path, "line 501: 4 fields, 7 expected", SIGNOFF_RAMP="100n")
 
     path.write_text("".join(lines[:500]).replace(lines[300].split()[3], "nan", 1))
     fails(tmp_path, "value nan", SIGNOFF_RAMP="100n")

@@ -1,4 +1,4 @@
-"""Settling time of the bias cell's four outputs and its supply current after the supply ramp, and
+"""Settling time of the bias cell's five outputs and its supply current after the supply ramp, and
 the settled output currents against the operating point's."""
 
 import numpy as np
@@ -6,14 +6,14 @@ import numpy as np
 import pbmeas as meas
 
 NEVER_US = 1000
-OUTPUTS = ["i1", "i2", "i3", "i4"]
+OUTPUTS = ["i1", "i2", "i3", "i4", "i5"]
 
 
 def settle_time(time, data, ramp_end, hold=2e-6, floor=5e-6, spread=0.05, drift=0.05, idd_tolerance=0.02):
     """Time after ramp_end from which every sample to the end meets the settled rules.
 
-    data holds the output currents i1..i4 and the supply current idd, in A. Final values are
-    the last samples. A state reached less than hold before the end is not taken as settled.
+    data holds the output currents i1..i5 (i5 from ibt) and the supply current idd, in A. Final
+    values are the last samples. A state reached less than hold before the end is not taken as settled.
     Returns (seconds, None) once settled, or (None, reason) when the record never settles.
     """
     stop = time[-1] - hold
@@ -62,7 +62,7 @@ def operating_point(path, floor=5e-6):
 
 def settled_error(final, reference):
     """Departure of each settled output current from the operating point's, in %, and the
-    largest magnitude of the four."""
+    largest magnitude of the five."""
     errors = {name: 100 * (final[name] / reference[name] - 1) for name in OUTPUTS}
     return max(abs(value) for value in errors.values()), errors
 
