@@ -1,6 +1,7 @@
 pleatbiquad common-mode loop gain, each integrating node broken at both cells' sense ports
 
 .include $ROOT/cells/pb_lpf.spice
+.include $ROOT/benches/ibt_load.inc
 
 * Three copies of the filter at code 0, the lightest node: a has node 1 broken, b node 2, and c
 * node 2 with no ADC load. One AC source per sense port, in phase, injects common mode into both
@@ -26,7 +27,8 @@ rcma vcmr vcma 10k
 ccma vcma 0 10p
 ripa icm inpa 500
 rina icm inna 500
-xbiasa ib1a ib2a ib3a ib4a vdd 0 pb_bias
+xbiasa ib1a ib2a ib3a ib4a ibta vdd 0 pb_bias
+xibta ibta 0 ibt_load
 xa inpa inna outpa outna vcma t0 t1 t2 t3 t4 n1pa n1na s1pa s1na outpa outna ib1a ib2a ib3a ib4a vdd vdd vdd vdd 0 pb_lpf_open
 xcadcpa outpa 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 xcadcna outna 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
@@ -38,7 +40,8 @@ rcmb vcmr vcmb 10k
 ccmb vcmb 0 10p
 ripb icm inpb 500
 rinb icm innb 500
-xbiasb ib1b ib2b ib3b ib4b vdd 0 pb_bias
+xbiasb ib1b ib2b ib3b ib4b ibtb vdd 0 pb_bias
+xibtb ibtb 0 ibt_load
 xb inpb innb outpb outnb vcmb t0 t1 t2 t3 t4 n1pb n1nb n1pb n1nb s2pb s2nb ib1b ib2b ib3b ib4b vdd vdd vdd vdd 0 pb_lpf_open
 xcadcpb outpb 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 xcadcnb outnb 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
@@ -50,7 +53,8 @@ rcmc vcmr vcmc 10k
 ccmc vcmc 0 10p
 ripc icm inpc 500
 rinc icm innc 500
-xbiasc ib1c ib2c ib3c ib4c vdd 0 pb_bias
+xbiasc ib1c ib2c ib3c ib4c ibtc vdd 0 pb_bias
+xibtc ibtc 0 ibt_load
 xc inpc innc outpc outnc vcmc t0 t1 t2 t3 t4 n1pc n1nc n1pc n1nc s2pc s2nc ib1c ib2c ib3c ib4c vdd vdd vdd vdd 0 pb_lpf_open
 vinjpc s2pc outpc dc 0 ac 1
 vinjnc s2nc outnc dc 0 ac 1

@@ -1,6 +1,7 @@
 pleatbiquad common mode after the first code loads from power-up, pins high through the ramp
 
 .include $ROOT/cells/pb_lpf.spice
+.include $ROOT/benches/ibt_load.inc
 
 * Every trim pin is held high from the start of the ramp until 0.5 us after its end, so every
 * bottom plate sits at vss at the first load. Plates opened while the filter is still starting
@@ -16,7 +17,10 @@ pleatbiquad common mode after the first code loads from power-up, pins high thro
 * pin level through power-up: 1 follows the supply, 0 holds the pins low
 .param powerup=1
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf
+
+* ibt into a copy of the master cell's reference diode
+xibt ibt 0 ibt_load
 
 * supply ramp from 0 V
 vdd vdd 0 pwl(0 0 {ramp} {vdd})

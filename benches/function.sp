@@ -1,11 +1,15 @@
 pleatbiquad function from power-up: three tones through the trimmed filter
 
 .include $ROOT/cells/pb_lpf.spice
+.include $ROOT/benches/ibt_load.inc
 
 .param code=12
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf
+
+* ibt into a copy of the master cell's reference diode
+xibt ibt 0 ibt_load
 
 * Every source holds its level for the AC trim search and ramps from 0 V for the power-up transient.
 

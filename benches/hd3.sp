@@ -1,12 +1,16 @@
 pleatbiquad third harmonic of a 2 MHz tone at 300 mVpp differential output
 
 .include $ROOT/cells/pb_lpf.spice
+.include $ROOT/benches/ibt_load.inc
 
 .param code=12 amp=75m outpp=300m
 .csparam outamp={outpp/4}
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf
+
+* ibt into a copy of the master cell's reference diode
+xibt ibt 0 ibt_load
 
 * supply
 vdd vdd 0 {vdd}

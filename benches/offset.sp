@@ -1,6 +1,7 @@
 pleatbiquad output offset and folding-branch currents, inputs shorted at 0.9 V, code 12
 
 .include $ROOT/cells/pb_lpf.spice
+.include $ROOT/benches/ibt_load.inc
 
 .param code=12
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
@@ -23,7 +24,8 @@ pleatbiquad output offset and folding-branch currents, inputs shorted at 0.9 V, 
 .param fixed_ratio=16.95
 
 * the filter with a 0 V source in each cell's reference line, which reads that cell's ib
-xbias ib1 ib2 ib3 ib4 vdd 0 pb_bias
+xbias ib1 ib2 ib3 ib4 ibt vdd 0 pb_bias
+xibt ibt 0 ibt_load
 vib1 ib1 ibc1 0
 vib2 ib2 ibc2 0
 vib3 ib3 ibc3 0

@@ -1,8 +1,12 @@
 pleatbiquad cutoff at both ends of the trim range, at the run's temperature and supply
 
 .include $ROOT/cells/pb_lpf.spice
+.include $ROOT/benches/ibt_load.inc
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf
+
+* ibt into a copy of the master cell's reference diode
+xibt ibt 0 ibt_load
 
 * supply
 vdd vdd 0 {vdd}

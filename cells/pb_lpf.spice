@@ -22,7 +22,8 @@ xc2 outp outn t0 t1 t2 t3 t4 vss pb_capbank2
 .ends pb_lpf_open
 
 * the filter as used: the bias cell, sense ports on their nodes, one supply
-.subckt pb_lpf inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
-xbias ib1 ib2 ib3 ib4 vdd vss pb_bias
+* ibt is the bias cell's fifth output, the reference of the tuning loop's master cell.
+.subckt pb_lpf inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd vss
+xbias ib1 ib2 ib3 ib4 ibt vdd vss pb_bias
 xopen inp inn outp outn vcm t0 t1 t2 t3 t4 n1p n1n n1p n1n outp outn ib1 ib2 ib3 ib4 vdd vdd vdd vdd vss pb_lpf_open
 .ends pb_lpf

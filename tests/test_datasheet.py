@@ -44,7 +44,7 @@ EXTRACTED_CELLS = """* The cells of the bench
 .subckt pb_gm inp inn outp outn sp sn vcm ib vdd vss
 .ends
 * pb_bias
-.subckt pb_bias ib1 ib2 ib3 ib4 vdd vss
+.subckt pb_bias ib1 ib2 ib3 ib4 ibt vdd vss
 .ends
 * pb_capbank
 .subckt pb_capbank p n t0 t1 t2 t3 t4 vss

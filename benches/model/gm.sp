@@ -7,10 +7,11 @@ vdd vdd 0 {vdd}
 vddg vddg 0 {vdd}
 
 * bias cell, the other outputs into copies of the cells' reference diode, as in the filter
-xbias ib1 ib2 ib3 ib4 vdd 0 pb_bias
+xbias ib1 ib2 ib3 ib4 ibt vdd 0 pb_bias
 xref2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
 xref3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
 xref4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xref5 ibt ibt 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
 * cell under test, sense ports on its own outputs
 xgm inp inn outp outn outp outn vcm ib1 vddg 0 pb_gm
