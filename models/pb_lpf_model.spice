@@ -5,7 +5,9 @@
 * its 10 MHz cutoff at code 13 with no load, and ron_n1, ron_n2 give the 57 and 59 ps unit time
 * constants of pb_capbank. Each corner's values come from its characterisation. Node 2 holds no ADC
 * load, so a testbench adds its own.
-.subckt pb_lpf_model inp inn outp outn vcm t0 t1 t2 t3 t4 vdd vss
+* ibt is left open and gives no current. idd already holds the bias cell's fifth output as it runs
+* into the tuning loop's master cell, so a transistor master on ibt would find no reference.
+.subckt pb_lpf_model inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd vss
 + g=350u tau=0 fp=1e9 plateau=100u cubic=0 quintic=0 go=0 co=50f ci=20f k=600u
 + c0_n1=11.7356p cu_n1=300f ron_n1=190 c0_n2=5.7878p cu_n2=150f ron_n2=393 idd=3m
 

@@ -6,7 +6,7 @@
 .param code=0
 .param bit0={code%2} bit1={floor(code/2)%2} bit2={floor(code/4)%2} bit3={floor(code/8)%2} bit4={floor(code/16)%2}
 
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf_model
+xdut inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf_model
 + g={g} tau={tau} fp={fp} go={go} co={co} ci={ci} k={k} plateau={plateau} cubic={cubic} quintic={quintic}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 

@@ -18,10 +18,10 @@ rsign0 sign in0n 500
 rsigp31 sigp in31p 500
 rsign31 sign in31n 500
 
-x0 in0p in0n out0p out0n vcm low low low low low vdd 0 pb_lpf_model
+x0 in0p in0n out0p out0n vcm low low low low low ibt0 vdd 0 pb_lpf_model
 + g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
-x31 in31p in31n out31p out31n vcm high high high high high vdd 0 pb_lpf_model
+x31 in31p in31n out31p out31n vcm high high high high high ibt31 vdd 0 pb_lpf_model
 + g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 

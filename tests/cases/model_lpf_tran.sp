@@ -17,7 +17,7 @@ vsign sign 0 dc 0.9 sin(0.9 {-amplitude} 2meg)
 rsigp sigp inp 500
 rsign sign inn 500
 
-xdut inp inn outp outn vcm high low high high low vdd 0 pb_lpf_model
+xdut inp inn outp outn vcm high low high high low ibt vdd 0 pb_lpf_model
 + g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 

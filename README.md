@@ -329,7 +329,7 @@ A deck uses the model like this (the values of one corner included from models/c
 ```
 .include models/corners/tt.spice
 .include models/pb_lpf_model.spice
-xlpf inp inn outp outn vcm t0 t1 t2 t3 t4 vdd 0 pb_lpf_model
+xlpf inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf_model
 + g={g} tau={tau} fp={fp} plateau={plateau} cubic={cubic} quintic={quintic} go={go} co={co} ci={ci} k={k}
 + c0_n1={c0_n1} cu_n1={cu_n1} ron_n1={ron_n1} c0_n2={c0_n2} cu_n2={cu_n2} ron_n2={ron_n2} idd={idd}
 .control
