@@ -369,3 +369,16 @@ couple to the vss sheet in the row gaps. The extracted node-1 bank then reads 12
 278.8 fF of step at tt, and the filter 25.182 to 25.237% of span and 2.176 to 2.185% of step over
 the corners, inside the margins the 7.7 um banks had. A 7.2 um strap with a 7.77 um unit gave a
 span of 25.178% at ss_cold, just under the earlier 25.179%.
+
+Start-up fault read as an error once the bias cell had five outputs
+-------------------------------------------------------------------
+With the fifth output (ibt) added, the planted start-up fault of bias.toml no longer failed its row
+at ss_cold but ended in an error. A cell with that fault has a zero-current state at DC as well as
+its on state, and the solver now landed in the former, so the start-up bench's reference operating
+point read the cell as off and the measurement refused the run. The bench now gives ngate a nodeset
+of 0.6 V. A healthy cell has one operating point, and its currents came out the same to nine
+digits at every corner. The first try set pgate to vdd / 2 instead, which lies above its on level
+(0.41 to 0.70 V) and sent the tt run to the off state too. Under uic ngspice also starts the
+transient from a node's nodeset, and with ngate at 0.6 V from the start the sense switch held the
+start-up off, so the healthy cell never started at ss_cold. A .ic of 0 V on ngate puts the ramp
+back on every node at 0 V, and the record then matches the one without a nodeset sample for sample.

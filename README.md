@@ -13,7 +13,8 @@ the cutoff from a pin bus. The filter contains no logic.
   inp/inn -> G1 (input) --> node 1 --> G3 (second integrator) --> node 2 --> outp/outn
                             C1 bank                              C2 bank     (ADC, 2 pF per side)
                               ^ t[4:0]                             ^ t[4:0]
-  pb_bias: one 19.5 uA reference to each G cell        vcm (0.9 V): every cell's CMFB
+  pb_bias: one 19.5 uA reference to each G cell,       vcm (0.9 V): every cell's CMFB
+           and a fifth (ibt) to the tuning loop
 ```
 
 Each cell (pb_gm) is a folded cascode with low-threshold NMOS inputs at 0.9 V common mode. Each
@@ -33,6 +34,7 @@ Q = 0.707 with w0 = 1.414 G / C2.
 | outp, outn | out | Differential output into the ADC's sampling capacitors, 0.9 V common mode |
 | vcm | in | 0.9 V common-mode reference, gates only |
 | t0 to t4 | in | Trim code, 1.8 V CMOS levels; a higher code adds capacitance and lowers the cutoff. All five must be high from the start of the supply ramp until 0.5 us after its end |
+| ibt | out | The bias cell's fifth 19.5 uA reference, into the tuning loop's master cell (a diode to vss) |
 | vdd, vss | supply | 1.71 to 1.89 V |
 
 ## Power-up
@@ -203,26 +205,31 @@ layout/pb_bias.py draws pb_bias flat in one cell. The gm devices sit on the axis
 two-finger units, a dummy, four units of xmn2, the two units of xmn1, four units of xmn2 and a
 dummy, so both centroids lie on the axis. The resistor is four vertical 5.73 um strips of l = 13.4
 um beside that row (a dummy, xr1, xr2, a dummy), at the degeneration's width and orientation, with
-rmid joining the bottom heads as smid does in pb_gm. The PMOS mirror is one row of 36 fingers of w =
+rmid joining the bottom heads as smid does in pb_gm. The PMOS mirror is one row of 40 fingers of w =
 6 um and l = 2 um under the vdd rail, with a dummy at each end. Its drains run from the axis outward
 with xmp3 on the axis, so every unit's centroid lies on the axis. The 6 um finger is set by xmp3,
-which at 12 um would get a lone finger that cannot share a drain strip. The PMOS cascodes sit in the
-row below the mirror, and the start-up and cascode bias devices at the right-hand end of the NMOS
-and PMOS rows. The start-up pull-up is four pfet_01v8 of w = 0.42 um and l = 5 um in series (0.55 uA
-at tt), because one device of w = 0.42 um and l = 20 um falls in a bin whose model is invalid at ss
-(a negative Pclm, which BSIM4's parameter check rejects but the sign-off's ngspice set-up does not
-look at). The script rounds the cell's width up to an even number of grid steps, so the rail
-contacts, centred on the cell, stay on the grid. Every dummy has all its terminals on vss or vdd, so
-LVS drops it and the subcircuit lists none.
+which at 12 um would get a lone finger that cannot share a drain strip. The fifth output (ibt, for
+the tuning loop's master cell) has one drain on each side between xmp1's outer drain and ib2's, with
+the same neighbours as ib4, so it matches the filter's outputs as they match each other. The PMOS
+cascodes sit in the row below the mirror, ibt's on the axis between xmpc1 and xmpc2, and the
+start-up and cascode bias devices at the right-hand end of the NMOS and PMOS rows. The start-up
+pull-up is four pfet_01v8 of w = 0.42 um and l = 5 um in series (0.55 uA at tt), because one device
+of w = 0.42 um and l = 20 um falls in a bin whose model is invalid at ss (a negative Pclm, which
+BSIM4's parameter check rejects but the sign-off's ngspice set-up does not look at). The script
+rounds the cell's width up to an even number of grid steps, so the rail contacts, centred on the
+cell, stay on the grid. Every dummy has all its terminals on vss or vdd, so LVS drops it and the
+subcircuit lists none.
 
 signoff/bias.toml holds two rows on the cell alone, each with every output into a copy of a cell's
 reference diode, after a 100 ns and after a 100 us supply ramp. bias_startup wants every output
-current within 5% of the four outputs' mean and of its final value, and the supply current within 2%
+current within 5% of the five outputs' mean and of its final value, and the supply current within 2%
 of its final value, within 10 us of the end of the ramp. bias_settled wants each output's final
 current within 2% of its current at the operating point, which the bench also runs, so a cell that
 settles to a wrong current fails too. The bench (biasstart) runs with Gear integration, because
 under the trapezoidal rule the sensed currents ring from step to step. The start-up fault, planted
-in the schematic and the drawing together, reads as never settled there at every corner and ramp.
+in the schematic and the drawing together, reads as never settled there at every corner and ramp. A
+cell with that fault also has a zero-current state at DC, so the operating point starts from ngate
+at 0.6 V and finds the on state, while the ramp still starts from 0 V.
 
 ![pb_bias layout](doc/pb_bias_layout.png)
 
@@ -312,13 +319,12 @@ biased by pb_bias as in the filter:
 | K | Output admittance at 1 kHz, outputs driven purely in common mode |
 | I_p, c_3, c_5 | DC sweep of the differential input: I_p is the plateau, and c_3 and c_5 come from a weighted least-squares fit of atanh(I / I_p) against odd powers of the input below 3/4 of the plateau |
 | C_0, C_u, R_on | Each bank cell's admittance at 10 MHz at codes 0 and 31 |
-| Supply current | The bias cell's and four times one cell's, at the operating point |
+| Supply current | The bias cell's, with all five outputs loaded, and four times one cell's, at the operating point |
 
 The fit fails on a negative c_3 or c_5, which would fold the curve back, and on a curve more than
 1% of the plateau away from the cell below 3/4 of the plateau. The bench prints the largest
 departure over the whole sweep as model.curve_err_pct. The datasheet puts a transistor HD3 point
 at 600 mVpp beside the model's curve at every corner. The bench then runs the transistor
-filterThe bench then runs the transistor
 filter and the model filter with the same source and ADC load at all 32 codes and prints the worst
 cutoff error (model.fc_err_pct), the error at the code the trim search picks at 27 C and 1.8 V,
 and the model's cutoff at every code. It fails on any negative element other than tau. Each
@@ -337,7 +343,8 @@ pre_osdi build/models/pb_gm_va.osdi build/models/pb_capbank_va.osdi
 .endc
 ```
 
-The subcircuit has the pins of pb_lpf and holds no ADC load, so the deck adds its own. Run its
+The subcircuit has the pins of pb_lpf and holds no ADC load, so the deck adds its own. Its ibt pin
+is left open and gives no current, because idd already counts the fifth output. Run its
 transients with `.option method=gear`: the bank's switch time constant (about 57 ps) is far below a
 useful step, and under the trapezoidal rule a tone run at ss_cold did not finish.
 
@@ -454,7 +461,7 @@ drawn leaves and CI's 1454 s of wall time is over its 15-minute aim.
 |---|---|
 | cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank1, pb_capbank2, and the top level pb_lpf with pb_lpf_open |
 | layout/ | One script per drawn cell (pb_gm.py, pb_bias.py, and pb_capbank.py for both banks) with Magic's device generators, the antenna check and the script that renders a cell |
-| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), the headroom bench's generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
+| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), ibt_load.inc (a copy of a cell's reference diode on ibt where no tuner is present), the headroom bench's generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
 | benches/post/ | The measurement code that turns each bench's data into its figures, the model's characterisation code, and the replica generator |
 | benches/model/ | The model bench: block decks of pb_gm and the two banks, the transistor and model filters at every code, and the script that runs them |
 | models/ | The Verilog-A transconductor and trim bank, the model filter subcircuit, and each corner's values (models/corners/, generated) |
