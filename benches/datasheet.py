@@ -867,6 +867,7 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
         ["vcm", "in", "0.9 V common-mode reference, gates only"],
         ["t0 to t4", "in", "Trim code, t4 the most significant bit, 1.8 V CMOS levels. All five are held high "
                            "from the start of the supply ramp until 0.5 us after its end (see Power-up)"],
+        ["ibt", "out", "The bias cell's fifth 19.5 uA reference, into the tuning loop's master cell (a diode to vss)"],
         ["vdd, vss", "supply", "1.71 to 1.89 V"],
     ]))
 
