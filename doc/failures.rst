@@ -378,3 +378,16 @@ the busy pin on the die's right edge and a VSS via stack of the power grid at th
 was still trying after five minutes of stubborn-tile iterations. With a 4 um core margin
 (CORE_MARGIN in flow/config.mk) the pins sit clear of the grid and routing ends clean after six
 iterations.
+
+Start-up fault read as an error once the bias cell had five outputs
+-------------------------------------------------------------------
+With the fifth output (ibt) added, the planted start-up fault of bias.toml no longer failed its row
+at ss_cold but ended in an error. A cell with that fault has a zero-current state at DC as well as
+its on state, and the solver now landed in the former, so the start-up bench's reference operating
+point read the cell as off and the measurement refused the run. The bench now gives ngate a nodeset
+of 0.6 V. A healthy cell has one operating point, and its currents came out the same to nine
+digits at every corner. The first try set pgate to vdd / 2 instead, which lies above its on level
+(0.41 to 0.70 V) and sent the tt run to the off state too. Under uic ngspice also starts the
+transient from a node's nodeset, and with ngate at 0.6 V from the start the sense switch held the
+start-up off, so the healthy cell never started at ss_cold. A .ic of 0 V on ngate puts the ramp
+back on every node at 0 V, and the record then matches the one without a nodeset sample for sample.
