@@ -1,0 +1,136 @@
+import shutil
+
+import numpy as np
+import pytest
+
+import benchdata
+from test_post import figures, fails, ROOT
+
+CASES = ROOT / "tests" / "cases" / "cmpoffset"
+
+VDD = 1.8
+PERIOD = 137.5e-9
+START = 200e-9
+LEAD = 100e-9
+WIDTH = 12.5e-9
+EDGE = 100e-12
+STAIR = -6e-3 + 0.25e-3 * np.arange(49)
+
+
+def write_record(path, levels, threshold, rise_delay=1.5e-9, fall_delay=1.2e-9, sign=1,
+                 initial=0, lost=False, flipped=()):
+    """Strobes, a stepped input and the dec of an ideal comparator, as ngspice's wrdata writes them."""
+    strobe = [(0.0, 0.0)]
+    vin = [(0.0, levels[0])]
+    dec = [(0.0, initial * VDD)]
+    state = initial
+    for number, level in enumerate(levels):
+        begin = START + number * PERIOD
+        rise = begin + LEAD
+        fall = rise + WIDTH
+        if number:
+            vin += [(begin, levels[number - 1]), (begin + 1e-12, level)]
+        strobe += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, VDD), (fall - EDGE / 2, VDD), (fall + EDGE / 2, 0.0)]
+        decision = int(level > threshold) if sign > 0 else int(level <= threshold)
+        if number in flipped:
+            decision = 1 - decision
+        if decision != state:
+            edge = rise + (rise_delay if decision else fall_delay)
+            dec += [(edge - EDGE / 2, state * VDD), (edge + EDGE / 2, decision * VDD)]
+            state = decision
+        if lost and decision:
+            dec += [(fall + 5e-9, VDD), (fall + 5e-9 + EDGE, 0.0)]
+            state = 0
+    end = START + len(levels) * PERIOD
+    strobe.append((end, 0.0))
+    vin.append((end, levels[-1]))
+    dec.append((end, state * VDD))
+
+    signals = [np.array(points) for points in (strobe, vin, dec)]
+    time = np.unique(np.concatenate([points[:, 0] for points in signals]))
+    strobe, vin, dec = (np.interp(time, points[:, 0], points[:, 1]) for points in signals)
+    benchdata.write_wrdata(path, "time", time, {"v(strobe)": strobe, "v(dec)": dec, "vin": vin})
+
+
+def toggles(offset, count=5):
+    return [offset + (1e-3 if number % 2 else -1e-3) for number in range(count)]
+
+
+def write_run(folder, threshold, expected, **options):
+    write_record(folder / "cmpstair.dat", STAIR, threshold, **options)
+    write_record(folder / "cmpdelay.dat", toggles(expected), threshold, **options)
+
+
+@pytest.mark.parametrize("threshold, expected", [(0.8e-3, 0.875e-3), (-1.3e-3, -1.375e-3), (0.1e-3, 0.125e-3)])
+def test_threshold(tmp_path, threshold, expected):
+    write_run(tmp_path, threshold, expected)
+    values, _ = figures("cmpoffset", tmp_path)
+    assert list(values) == ["offset_mv", "delay_ns"]
+    assert values["offset_mv"] == pytest.approx(1e3 * expected, abs=1e-4)
+    assert values["delay_ns"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_longer_fall(tmp_path):
+    write_run(tmp_path, 0.8e-3, 0.875e-3, rise_delay=0.7e-9, fall_delay=2.9e-9)
+    values, _ = figures("cmpoffset", tmp_path)
+    assert values["delay_ns"] == pytest.approx(2.9, abs=0.01)
+
+
+def test_swapped_sign(tmp_path):
+    write_run(tmp_path, 0.8e-3, 0.875e-3, sign=-1)
+    fails("cmpoffset", tmp_path, "sign is swapped")
+
+
+def test_offset_outside_staircase(tmp_path):
+    write_run(tmp_path, 7e-3, 0.0)
+    fails("cmpoffset", tmp_path, "above the staircase")
+    write_run(tmp_path, -7e-3, 0.0)
+    fails("cmpoffset", tmp_path, "below the staircase")
+
+
+def test_decision_not_held(tmp_path):
+    write_run(tmp_path, 0.8e-3, 0.875e-3, lost=True)
+    fails("cmpoffset", tmp_path, "decision was lost")
+
+
+def test_not_monotonic(tmp_path):
+    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3, flipped=(10,))
+    write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 0.8e-3)
+    fails("cmpoffset", tmp_path, "not monotonic between -3.5 and 0.75 mV")
+
+
+def test_wrong_delay_decision(tmp_path):
+    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 2.5e-3)
+    fails("cmpoffset", tmp_path, "decided 0 at \\+1 mV")
+
+
+def test_overdrive_off(tmp_path):
+    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_record(tmp_path / "cmpdelay.dat", toggles(1.875e-3), 0.8e-3)
+    fails("cmpoffset", tmp_path, "overdrive")
+
+
+def test_missing_inputs(tmp_path):
+    fails("cmpoffset", None, "SIGNOFF_DIR is not set")
+    fails("cmpoffset", tmp_path, "cmpstair.dat: No such file")
+    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    fails("cmpoffset", tmp_path, "cmpdelay.dat: No such file")
+
+
+def test_missing_column(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    benchdata.write_wrdata(tmp_path / "cmpstair.dat", "time", time, {"v(strobe)": time, "vin": time})
+    fails("cmpoffset", tmp_path, "no column v\\(dec\\)")
+
+
+def test_garbled(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "cmpstair.dat")
+    fails("cmpoffset", tmp_path, "is not a number")
+
+
+def test_no_strobe(tmp_path):
+    time = np.linspace(0, 1e-6, 11)
+    benchdata.write_wrdata(tmp_path / "cmpstair.dat", "time", time,
+                           {"v(strobe)": 0 * time, "v(dec)": 0 * time, "vin": time})
+    fails("cmpoffset", tmp_path, "no strobe")
