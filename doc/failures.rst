@@ -369,3 +369,34 @@ couple to the vss sheet in the row gaps. The extracted node-1 bank then reads 12
 278.8 fF of step at tt, and the filter 25.182 to 25.237% of span and 2.176 to 2.185% of step over
 the corners, inside the margins the 7.7 um banks had. A 7.2 um strap with a 7.77 um unit gave a
 span of 25.178% at ss_cold, just under the earlier 25.179%.
+
+Comparator input pairs kicked by their own gate charge
+------------------------------------------------------
+The first pb_cmp has four 24 / 4 um input devices (96 um2 each) straight on the master's
+capacitors and on the string taps, as the tuning loop's architecture draws it. When the strobe
+turns the tail on, the common source falls and each input device's channel forms. The channel
+charge is drawn from its gate, and the two devices of a pair differ by about two thirds of their
+gate capacitance times the 250 mV across the pair, some 130 fC. On a 10 pF master capacitor this
+lowers V_o by about 13 mV before the latch decides. A 5 kOhm tap cannot supply the charge within
+the decision either, so the threshold pair's gates follow the common source down and V_t nearly
+vanishes. In the cmpoffset bench at tt the comparator decided 1 at every level down to
+V_o - V_t = -200 mV, at tt, ss_cold and ff_hot alike.
+
+With ideal sources on all four inputs the same cell works: its offset at tt is 0.13 mV nominal,
+and over 30 mismatch samples the mean is 0.04 mV, sigma 1.39 mV (3 sigma 4.2 mV, worst -4.37 mV),
+with a decision delay at 1 mV overdrive of 3.1, 3.2 and 3.0 ns at tt, ss_cold and ff_hot. Its
+mismatch alone is therefore about twice the 2.2 mV allowed, and four times the input devices'
+threshold spread, which points to the latch devices and to the small gain of the input pairs
+before regeneration.
+
+Making both sides look alike does not rescue it. With 10 pF from each tap to ground in the
+testbench the threshold came out near +2 mV, but it moved with every change of that capacitance
+(2 pF put it below -6 mV and 20 pF above +6 mV), because the kick then cancels only while the tap capacitance equals the master's, which
+changes with the trim code. Smaller input devices kick less but miss the offset by more, because
+the kick grows with the gate area and the mismatch falls only with its square root.
+
+The fix needs an input stage whose gate charge does not change at the strobe: a static preamplifier
+with both pairs (each with its own tail, so that a difference between the two common modes does not
+move the pairs' gains) ahead of a StrongARM with one pair, or input buffers. Either changes the
+comparator's structure in the tuning loop's architecture, so the cell stays as it is until that is
+decided. Its latch, precharge and hold through strobe low work as intended.
