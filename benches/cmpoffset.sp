@@ -76,7 +76,7 @@ option reltol=1e-4
 
 * V_o from the held capacitors, V_t from the taps' open-circuit levels, so the taps' own
 * disturbance by the comparator counts in its offset
-save strobe dec vop von tapp tapn
+save strobe dec vop von vrp vrn tapp tapn
 
 * staircase, from all nodes at 0 V
 tran 20p $&stair_end 0 0.1n uic
@@ -103,7 +103,9 @@ alter vshift dc=$&offset
 alter vtoggle dc=1m
 tran 20p $&toggle_end 0 0.1n uic
 let vin = v(vop) - v(von) - v(tapp) + v(tapn)
-wrdata cmpdelay.dat v(strobe) v(dec) vin
+let vo = v(vop) - v(von)
+let vt = v(vrp) - v(vrn)
+wrdata cmpdelay.dat v(strobe) v(dec) vin vo vt
 .endc
 
 .end

@@ -18,7 +18,7 @@ STAIR = -6e-3 + 0.25e-3 * np.arange(49)
 
 
 def write_record(path, levels, threshold, rise_delay=1.5e-9, fall_delay=1.2e-9, sign=1,
-                 initial=0, lost=False, flipped=()):
+                 initial=0, lost=False, flipped=(), kicks=None):
     """Strobes, a stepped input and the dec of an ideal comparator, as ngspice's wrdata writes them."""
     strobe = [(0.0, 0.0)]
     vin = [(0.0, levels[0])]
@@ -48,26 +48,54 @@ def write_record(path, levels, threshold, rise_delay=1.5e-9, fall_delay=1.2e-9, 
 
     signals = [np.array(points) for points in (strobe, vin, dec)]
     time = np.unique(np.concatenate([points[:, 0] for points in signals]))
+    if kicks is not None:
+        time = np.union1d(time, np.arange(0.0, end, 0.1e-9))
     strobe, vin, dec = (np.interp(time, points[:, 0], points[:, 1]) for points in signals)
-    benchdata.write_wrdata(path, "time", time, {"v(strobe)": strobe, "v(dec)": dec, "vin": vin})
+    columns = {"v(strobe)": strobe, "v(dec)": dec, "vin": vin}
+    if kicks is not None:
+        columns.update(held_inputs(time, levels, kicks))
+    benchdata.write_wrdata(path, "time", time, columns)
+
+
+def held_inputs(time, levels, kicks):
+    """V_o and V_t about 250 mV, each with a dip of the given size (V) 3 ns into every strobe.
+
+    A dip before the strobe (-50 ns) stands for the master tracking, which is no kick.
+    """
+    vo = np.full_like(time, 0.25)
+    vt = np.full_like(time, 0.25)
+    for number in range(len(levels)):
+        rise = START + number * PERIOD + LEAD
+        vo[np.abs(time - rise + 50e-9) < 1e-9] += 1e-3
+        for column, size in zip((vo, vt), kicks):
+            column -= size * np.exp(-((time - rise - 3e-9) / 0.5e-9) ** 2)
+    return {"vo": vo, "vt": vt}
 
 
 def toggles(offset, count=5):
     return [offset + (1e-3 if number % 2 else -1e-3) for number in range(count)]
 
 
-def write_run(folder, threshold, expected, **options):
+def write_run(folder, threshold, expected, kicks=(20e-6, 35e-6), **options):
     write_record(folder / "cmpstair.dat", STAIR, threshold, **options)
-    write_record(folder / "cmpdelay.dat", toggles(expected), threshold, **options)
+    write_record(folder / "cmpdelay.dat", toggles(expected), threshold, kicks=kicks, **options)
 
 
 @pytest.mark.parametrize("threshold, expected", [(0.8e-3, 0.875e-3), (-1.3e-3, -1.375e-3), (0.1e-3, 0.125e-3)])
 def test_threshold(tmp_path, threshold, expected):
     write_run(tmp_path, threshold, expected)
     values, _ = figures("cmpoffset", tmp_path)
-    assert list(values) == ["offset_mv", "delay_ns"]
+    assert list(values) == ["offset_mv", "delay_ns", "kick_uv"]
     assert values["offset_mv"] == pytest.approx(1e3 * expected, abs=1e-4)
     assert values["delay_ns"] == pytest.approx(1.5, abs=0.01)
+    assert values["kick_uv"] == pytest.approx(35, rel=0.02)
+
+
+@pytest.mark.parametrize("kicks, expected", [((80e-6, 10e-6), 80), ((-5e-6, 60e-6), 60), ((0.0, 0.0), 0)])
+def test_kick(tmp_path, kicks, expected):
+    write_run(tmp_path, 0.8e-3, 0.875e-3, kicks=kicks)
+    values, _ = figures("cmpoffset", tmp_path)
+    assert values["kick_uv"] == pytest.approx(expected, rel=0.02, abs=0.1)
 
 
 def test_longer_fall(tmp_path):
@@ -95,7 +123,7 @@ def test_decision_not_held(tmp_path):
 
 def test_not_monotonic(tmp_path):
     write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3, flipped=(10,))
-    write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 0.8e-3)
+    write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 0.8e-3, kicks=(0, 0))
     fails("cmpoffset", tmp_path, "not monotonic between -3.5 and 0.75 mV")
 
 
@@ -122,6 +150,12 @@ def test_missing_column(tmp_path):
     time = np.linspace(0, 1e-6, 11)
     benchdata.write_wrdata(tmp_path / "cmpstair.dat", "time", time, {"v(strobe)": time, "vin": time})
     fails("cmpoffset", tmp_path, "no column v\\(dec\\)")
+
+
+def test_missing_kick_column(tmp_path):
+    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 0.8e-3)
+    fails("cmpoffset", tmp_path, "no column vo")
 
 
 def test_garbled(tmp_path):

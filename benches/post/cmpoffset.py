@@ -1,10 +1,11 @@
-"""Comparator offset from a staircase of strobed decisions, and the decision delay at 1 mV overdrive."""
+"""Comparator offset from a staircase of strobed decisions, the decision delay at 1 mV overdrive and the kick on its inputs."""
 
 import numpy as np
 
 import pbmeas as meas
 
 COLUMNS = ["v(strobe)", "v(dec)", "vin"]
+INPUTS = ["vo", "vt"]
 
 # overdrive of the delay strobes, nominal and the band accepted around it
 OVERDRIVE = 1e-3
@@ -121,11 +122,24 @@ def delay(time, dec, inputs, rise, high, result, threshold):
     return max(max(delays[0]), max(delays[1]))
 
 
+def kick(name):
+    """Largest departure of V_o and of V_t from their levels at a strobe's start, up to its fall."""
+    time, data = meas.read_wrdata(meas.run_file(name), COLUMNS + INPUTS)
+    start, _, fall, _ = strobes(time, data["v(strobe)"])
+    largest = 0.0
+    for begin, end in zip(start, fall):
+        window = (time >= begin) & (time <= end)
+        for column in INPUTS:
+            level = np.interp(begin, time, data[column])
+            largest = max(largest, float(np.abs(data[column][window] - level).max(initial=0.0)))
+    return largest
+
+
 def measure():
     _, _, inputs, _, _, result = decisions("cmpstair.dat")
     threshold = offset(inputs, [decision for decision, _ in result])
     longest = delay(*decisions("cmpdelay.dat"), threshold)
-    return {"offset_mv": 1e3 * threshold, "delay_ns": 1e9 * longest}
+    return {"offset_mv": 1e3 * threshold, "delay_ns": 1e9 * longest, "kick_uv": 1e6 * kick("cmpdelay.dat")}
 
 
 if __name__ == "__main__":
