@@ -395,8 +395,45 @@ testbench the threshold came out near +2 mV, but it moved with every change of t
 changes with the trim code. Smaller input devices kick less but miss the offset by more, because
 the kick grows with the gate area and the mismatch falls only with its square root.
 
-The fix needs an input stage whose gate charge does not change at the strobe: a static preamplifier
-with both pairs (each with its own tail, so that a difference between the two common modes does not
-move the pairs' gains) ahead of a StrongARM with one pair, or input buffers. Either changes the
-comparator's structure in the tuning loop's architecture, so the cell stays as it is until that is
-decided. Its latch, precharge and hold through strobe low work as intended.
+The fix is an input stage whose gate charge does not change at the strobe. pb_cmp now has a
+static preamplifier ahead of a StrongARM with one pair, clocked by the strobe delayed by about
+3 ns inside the cell, and the hold latch of the first cut.
+
+The preamplifier's pairs are not one on V_o and one on V_t. A pair on V_o alone has to stay linear
+over 150 to 400 mV, so its current per volt is about its tail current over 0.4 V, and every
+current mismatch after it (the other pair's tail, the loads) refers to the input multiplied by
+that 0.4 V. A mismatch of 0.1% then costs 0.4 mV, and a resistor load cannot give that pair a gain
+above about 1.5 within the supply. So one pair compares vop with vrp and the other vrn with von,
+and each pair sees only (V_o - V_t) / 2 plus the difference of the two common modes. The pairs run
+near gm / Id = 20, and a current mismatch refers through about 0.1 V instead. The pairs' common
+modes then sit V_o / 2 above and below 0.9 V, so each has its own tail, and their ratio weighs
+only the difference of the master's and the string's common modes (0.32 mV of threshold for
+10 mV of difference at tt).
+
+With that preamplifier (gain 7.0 at tt, 7.2 at ss_cold, 6.6 at ff_hot, 240 uA from vdd at tt,
+150 uA at ss_cold, 378 uA at ff_hot), the cmpoffset bench on the real taps and held capacitors
+gives:
+
+======================================  =========  =========  =========
+Figure                                  tt         ss_cold    ff_hot
+======================================  =========  =========  =========
+Offset, nominal (mV)                    0.12       0.12       0.12
+Delay at 1 mV, strobe to dec (ns)       4.08       4.74       3.55
+Kick on V_o or V_t, largest (uV)        619        399        893
+======================================  =========  =========  =========
+
+Over 30 mismatch samples at tt the offset's mean is 0.04 mV, sigma 0.56 mV (3 sigma 1.68 mV,
+worst -1.13 mV), inside the 2.2 mV allowed. The staircase steps by 0.25 mV, so each figure is
+within 0.125 mV. Two earlier sizings missed: 4 x 480 um2 inputs (60 / 8 um) with 8 um2 latch
+inputs and a gain of 4.4 gave 2.56 mV at 3 sigma, and 780 um2 inputs (120 / 6.5 um) at 110 uA a
+tail, for a faster preamplifier, gave a gain of 3.4.
+
+Two points are still open. The kick is the latch's own gate charge, carried from the
+preamplifier's outputs onto vop and vrp by the input devices' gate-drain capacitance (320 um wide
+each). It is common to both pairs' drains, so most of it cancels, and it arrives after the latch
+has started to decide, but it is 4 to 9 times the 100 uV row. The preamplifier's time constant is
+3.0 ns at tt and 3.2 ns at ss_cold, set by the same wide drains and the latch's 16 um2 inputs on
+9 kOhm loads. The bench holds its inputs 10 ns before the strobe, so it does not see this, but a
+master still integrating up to the strobe leaves about 2 mV of lag at a 3 ns delay. A cascode
+above each input device would take both the drain capacitance and the kick path off the
+preamplifier's outputs.
