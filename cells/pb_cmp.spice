@@ -19,12 +19,13 @@ xmtb sb nb vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8 ad=11.6 as=11.6 pd=85.8
 * gm / Id, and a current mismatch refers to the input through n U_T instead of through the
 * 0.4 V swing of a pair that had to stay linear over V_o.
 * lvt so pair b keeps its tail saturated with its gates at 0.65 V (V_t = 400 mV at 0.85 V)
-* 800 um2 each, 0.19 mV sigma of vth0 from the kit's slope, four separate instances
+* 400 um2 each, 0.27 mV sigma of vth0 from the kit's slope, four separate instances. Their
+* gates load the master's capacitors, so the area is the least that meets the offset.
 * Wide and short for gm / Id near 20, so the gain reaches 7 within the loads' drop.
-xmap an vop sa vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2.5 nf=16 ad=46.4 as=46.4 pd=331.8 ps=331.8
-xman ap vrp sa vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2.5 nf=16 ad=46.4 as=46.4 pd=331.8 ps=331.8
-xmbp an vrn sb vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2.5 nf=16 ad=46.4 as=46.4 pd=331.8 ps=331.8
-xmbn ap von sb vss sky130_fd_pr__nfet_01v8_lvt w=320 l=2.5 nf=16 ad=46.4 as=46.4 pd=331.8 ps=331.8
+xmap an vop sa vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=165.9 ps=165.9
+xman ap vrp sa vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=165.9 ps=165.9
+xmbp an vrn sb vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=165.9 ps=165.9
+xmbn ap von sb vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2.5 nf=8 ad=23.2 as=23.2 pd=165.9 ps=165.9
 
 * loads, 9 kOhm each, about 0.7 V drop at 78 uA
 * Poly rather than diodes, because a diode load's gain stays near gm_n / gm_p (about 2 here) and
@@ -33,12 +34,14 @@ xrlp vdd ap vss sky130_fd_pr__res_high_po_5p73 l=160
 xrln vdd an vss sky130_fd_pr__res_high_po_5p73 l=160
 
 * strobe delay, four slow inverters
-* The latch fires about 3 ns after strobe rises, once the preamplifier has settled on the frozen inputs.
-xmd1n s1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The latch fires about 6 ns after strobe rises, two of the preamplifier's time constants after
+* the inputs freeze. At 3 ns it still carried the end of the ramp and the last ns of a trial
+* decided the bit.
+xmd1n s1 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd1p s1 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmd3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmd3n s3 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd3p s3 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmd4n clk s3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd4p clk s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

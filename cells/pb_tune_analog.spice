@@ -13,11 +13,11 @@ xsw mid vip vin gp gn op on cp cn zero integrate chop vdd vss pb_tune_switch
 xgm gp gn op on sp sn vcm ibt vdd vss pb_gm
 
 * master capacitance: a node-2 bank on the trial code and fixed units of the same MIM
-* 13 fixed units keep fc(k) C_m(k) within 0.25% over the 32 codes at tt, the master's and the
-* switches' own capacitance counted.
+* One fixed unit keeps fc(k) C_m(k) within 0.22% over the 32 codes at tt, with the comparator's
+* input pairs (about 12 units' worth), the master and the switches counted.
 xbank cp cn tr0 tr1 tr2 tr3 tr4 vss pb_capbank2
-xcfp cp vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 m=13
-xcfn cn vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 m=13
+xcfp cp vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 m=1
+xcfn cn vss sky130_fd_pr__cap_mim_m3_1 w=7.77 l=7.77 m=1
 
 * comparator, dec high while V_o is above alpha V_i
 xcmp cp cn vap van strobe dec vdd vss pb_cmp

@@ -209,16 +209,18 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - serious
      - A chopper crosses the master's inputs and outputs at T / 2, with T = 100 ns and the chop on
        a rising edge of a 20, 40 or 80 MHz reference.
-     - The loop's cutoff in 30 mismatch samples at tt (tuning loop, not built yet).
-     - no, tuning loop
+     - Row loop_mismatch (30 samples at tt, bench loop in signoff/tune.toml). The chopper's
+       planted fault, its crossed output switches wired straight, must fail loop_tt.
+     - yes
    * - R22
      - A tuner with its own pb_bias differs from the filter by about 1.3% sigma in G, from the gm
        devices' threshold mismatch.
      - serious
      - The master takes a fifth output of the filter's own pb_bias.
-     - The loop's cutoff in 30 mismatch samples at tt, each bias cell drawn independently (tuning
-       loop, not built yet).
-     - no, tuning loop
+     - Row loop_mismatch. pb_lpf has a fifth output ibt, and the loop bench's cutoff deck measures
+       the same bias cell and tuner with the same mismatch draws as the loop, which the bench
+       checks on the master's reference level.
+     - yes
    * - R23
      - Node 1 built from two node-2 banks in parallel is 3.8 pF short of its C_0, so Q moves from
        0.87 to 0.79 over the codes and the first step is 2.6%.
@@ -234,32 +236,35 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
        about 18 mV at ff, 85 C.
      - serious
      - A unity-gain amplifier holds the string's midpoint at vcm.
-     - The headroom replica bench on the tuner at the crossings (tuning loop, not built yet).
-     - no, tuning loop
+     - The headroom replica bench on the tuner at the crossings.
+     - no, not run (signoff/pending)
    * - R25
      - fc C2 falls 1.8% from code 0 to code 31, so a master copying C2 aims 1.0% high at code 0
        and 0.8% low at code 31.
      - moderate
      - The master's fixed part is sized from the filter's own fc(k), so fc(k) C_m(k) is flat.
-     - The loop's cutoff at -40, 27 and 85 C at every corner (tuning loop, not built yet).
-     - no, tuning loop
+     - Row loop at -40, 27 and 85 C at every corner. The fixed count was set from the transistor
+       filter's 32-code table and a master run at tt (fc(k) C_m(k) within 0.22% over the codes);
+       a bench that prints the flatness at every corner is not built (signoff/pending).
+     - yes for the loop rows, no for the flatness bench
    * - R26
      - A reset code of 16 puts the cutoff outside the window at every corner, and a reset in
        mid-run moved the code of a filter that passes signal.
      - minor
      - Reset sets the filter's code to 13 and clears the SAR. The filter's code changes only when
        a run ends.
-     - The logic bench's reset in mid-run and the reset test in Icarus (tuning loop, not built
-       yet).
-     - no, tuning loop
+     - Rows logic_bench (a reset in mid-run, the code checked at every clock of a run) and
+       logic_reset (no unknown output in Icarus).
+     - yes
    * - R27
      - The loop clamps at code 0 at ss_cold and at 31 at ff_hot, so a comparator stuck in one
        direction passes there.
      - minor
      - The loop row also runs at -40 and 85 C at every corner, where tt's codes lie inside the
        array.
-     - The loop rows and the planted fault in the tuner's circuit (tuning loop, not built yet).
-     - no, tuning loop
+     - Rows loop_tt and loop, and the planted fault chopper_straight, which drives every decision
+       to 0.
+     - yes
    * - R28
      - A whole-circuit loop bench of about 8 us at a 0.5 ns step costs 9 to 14 CPU minutes a
        corner, while CI already ran about 37 minutes.
@@ -267,9 +272,10 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - The loop bench stops the clock at done and measures a copy of the filter by AC. CI was
        brought under its time first: the trim search and the 32-code sweeps set codes with alter,
        and the offset, start-up, HD3 and function transients were cut to what their figures need.
-     - .ci/run wall time and each bench's runs and time, in the README. The tuner's own benches
-       are timed when they are built.
-     - yes for CI time, no for the tuning loop
+     - .ci/run wall time and each bench's runs and time, in the README. The loop bench runs 0.8 us
+       of power-up and a 0.69 us run at 80 MHz on the bias cell and the tuner only, then the cutoff
+       in a second deck.
+     - yes
    * - R29
      - The kit's MIM model has no bottom-plate capacitance, so a switched unit's met3 plate, which
        stays on the node through an off switch, was missing from the schematic banks. With it the

@@ -1,5 +1,7 @@
-* The filter, its tuner's analog part and the standard-cell buffers between them and the logic.
-* The buffers' inputs (b_*) come from the logic, or from sources where a deck holds them.
+* The filter's bias cell, the tuner's analog part and the standard-cell buffers between them and
+* the logic. The buffers' inputs (b_*) come from the logic, or from sources where a deck holds them.
+* The bias cell and the tuner come first in every deck, so a mismatch sample draws the same values
+* for them whatever follows.
 
 .include $ROOT/cells/pb_lpf.spice
 .include $ROOT/cells/pb_tune_analog.spice
@@ -10,13 +12,8 @@ vref ref 0 dc 0.9 pwl(0 0 {ramp} 0.9)
 rref ref vcm 10k
 cref vcm 0 10p
 
-* the filter, its bias cell feeding the master on ibt
-rsigp sigp inp 500
-rsign sign inn 500
-xdut inp inn outp outn vcm t0 t1 t2 t3 t4 ibt vdd 0 pb_lpf
-xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
-xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
-
+* the filter's bias cell, as pb_lpf places it, feeding the master on ibt
+xbias ib1 ib2 ib3 ib4 ibt vdd 0 pb_bias
 xtune vcm ibt zero integrate chop strobe tr0 tr1 tr2 tr3 tr4 dec vdd 0 pb_tune_analog
 
 * the kit's standard-cell buffers

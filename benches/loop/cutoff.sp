@@ -1,5 +1,5 @@
-* The same circuit held as the loop left it (idle, trial code 31, zero high) with the code on the
-* filter's pins, for the cutoff by AC.
+* The same bias cell and tuner held as the loop left them (idle, trial code 31, zero high), with the
+* filter's cells on the bias cell and the code on their pins, for the cutoff by AC.
 .param ramp=100n
 
 vsigp sigp ref dc 0 ac 0.5
@@ -24,9 +24,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let offset_op_mv = (v(outp) - v(outn)) * 1e3
+let mid_op_mv = (v(xtune.mid) - v(vcm)) * 1e3
 let ibt_op_mv = v(ibt) * 1e3
-print offset_op_mv ibt_op_mv
+print mid_op_mv ibt_op_mv
 save outp outn sigp sign
 ac dec 100 1meg 100meg
 let h = (v(outp)-v(outn))/(v(sigp)-v(sign))

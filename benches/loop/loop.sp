@@ -1,13 +1,16 @@
 * The loop from power-up: rst_n is released 0.5 us after the supply ramp and the run starts by
-* itself; the clock stops at done and the transient ends 80 ns later.
+* itself; the clock stops at done and the transient ends 80 ns later. The filter's cells are left
+* out, because the cutoff deck measures them, and copies of their reference diodes load the bias.
 .param ramp=100n release=600n period=12.5n refsel=2
 
-vsigp sigp ref 0
-vsign sign ref 0
+xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xload3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
 
 .control
 set num_threads=1
-save t0 t1 t2 t3 t4 busy done outp outn ibt
+save t0 t1 t2 t3 t4 busy done ibt xtune.mid vcm strobe dec xtune.xopen.cp xtune.xopen.cn xtune.xopen.vap xtune.xopen.van
 tran 0.5n 1.4u uic
 
 meas tran busy_rise when v(busy) = 0.9 rise = 1
@@ -19,7 +22,16 @@ let code = 0
 foreach pin 0 1 2 3 4
   let code = code + (v(t{$pin})[last] gt 0.5 * vdd_end) * 2^$pin
 end
-let offset_end_mv = (v(outp)[last] - v(outn)[last]) * 1e3
+let mid_end_mv = (v(xtune.mid)[last] - v(vcm)[last]) * 1e3
 let ibt_end_mv = v(ibt)[last] * 1e3
-print code run_ns offset_end_mv ibt_end_mv
+print code run_ns mid_end_mv ibt_end_mv
+
+* the master's output against the threshold through the run, for the datasheet
+set wr_singlescale
+set wr_vecnames
+let vo = v(xtune.xopen.cp) - v(xtune.xopen.cn)
+let vt = v(xtune.xopen.vap) - v(xtune.xopen.van)
+let strobe = v(strobe)
+let dec = v(dec)
+wrdata loop_tran.dat vo vt strobe dec
 .endc

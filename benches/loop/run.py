@@ -1,9 +1,11 @@
 """Loop bench: the tuning loop from power-up with the logic in Icarus, then the filter's cutoff at
-the code that the loop left.
+the code that the loop left. With the argument auto, the whole-circuit bench: the loop from
+power-up, then the function bench's three tones through the filter.
 
 Icarus cannot be started twice in one ngspice session, so the cutoff runs as a second deck on the
 same circuit. Both decks list the same devices in the same order, so a mismatch sample draws the
-same values in both, which the script checks on the filter's output offset and the master's bias.
+same values for the bias cell and the tuner in both, which the script checks on the master's
+reference level (ibt), a few mV apart between samples.
 """
 
 import os
@@ -29,9 +31,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
+# XSPICE elements would cut the truncation tolerance to 1; the other benches run at the default 7
+XTRTOL = "set xtrtol=7\n"
+
 # agreement of the two decks' static levels, well under one sample's spread
-OFFSET_MATCH_MV = 0.5
-BIAS_MATCH_MV = 0.5
+BIAS_MATCH_MV = 0.1
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -96,41 +100,55 @@ def figures(text, names, deck):
     return found
 
 
+def check_same_draws(loop_mv, cutoff_mv):
+    if abs(cutoff_mv - loop_mv) > BIAS_MATCH_MV:
+        raise MeasureError(f"ibt at {loop_mv:.3f} mV after the loop but {cutoff_mv:.3f} mV in the "
+                           f"cutoff deck: the decks differ")
+
+
 def decode(code):
     if code != int(code) or not 0 <= code <= 31:
         raise MeasureError(f"code {code} is not a 5-bit code")
     return int(code)
 
 
+def whole_circuit(run, header, netlist, roots):
+    text = ngspice(run, write_deck(run, "auto", header, netlist,
+                                   ["circuit.inc", "logic.inc", "auto.sp", "filter.inc"], roots))
+    code = decode(figures(text, ["code"], "auto.sp")["code"])
+    time, data = meas.read_wrdata(run / "function.dat", ["vin", "vout"])
+    return {**meas.tone_mask(time, data["vin"], data["vout"]), "code": code}
+
+
 def measure():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     run = pathlib.Path(environment("SIGNOFF_DIR"))
-    (run / ".spiceinit").write_text(SPICEINIT)
+    (run / ".spiceinit").write_text(SPICEINIT + XTRTOL)
     for old in run.glob("*.dat"):
         old.unlink()
 
     binary = compile_logic(run)
     roots = {"$ROOT": str(ROOT), "$COSIM": str(binary)}
+    if sys.argv[1:] == ["auto"]:
+        return whole_circuit(run, header, netlist, roots)
+    if sys.argv[1:]:
+        raise MeasureError(f"unknown argument {' '.join(sys.argv[1:])}, only auto")
     loop = ngspice(run, write_deck(run, "loop", header, netlist,
                                    ["circuit.inc", "logic.inc", "loop.sp"], roots))
-    result = figures(loop, ["code", "run_ns", "offset_end_mv", "ibt_end_mv"], "loop.sp")
+    result = figures(loop, ["code", "run_ns", "mid_end_mv", "ibt_end_mv"], "loop.sp")
     code = decode(result["code"])
 
     bits = " ".join(f"bit{pin}={(code >> pin) & 1}" for pin in range(5))
     cutoff = ngspice(run, write_deck(run, "cutoff", header, netlist,
-                                     ["circuit.inc", "cutoff.sp"], {**roots, ".param ramp=100n": f".param ramp=100n {bits}"}))
-    held = figures(cutoff, ["offset_op_mv", "ibt_op_mv"], "cutoff.sp")
-    if abs(held["offset_op_mv"] - result["offset_end_mv"]) > OFFSET_MATCH_MV:
-        raise MeasureError(f"filter offset {result['offset_end_mv']:.3f} mV after the loop but "
-                           f"{held['offset_op_mv']:.3f} mV in the cutoff deck: the decks differ")
-    if abs(held["ibt_op_mv"] - result["ibt_end_mv"]) > BIAS_MATCH_MV:
-        raise MeasureError(f"ibt at {result['ibt_end_mv']:.3f} mV after the loop but "
-                           f"{held['ibt_op_mv']:.3f} mV in the cutoff deck: the decks differ")
+                                     ["circuit.inc", "cutoff.sp", "filter.inc"], {**roots, ".param ramp=100n": f".param ramp=100n {bits}"}))
+    held = figures(cutoff, ["mid_op_mv", "ibt_op_mv"], "cutoff.sp")
+    check_same_draws(result["ibt_end_mv"], held["ibt_op_mv"])
 
     freq, data = meas.read_wrdata(run / "loop_ac.dat", ["h"])
     return {"fc_mhz": meas.cutoff(freq, data["h"]) / 1e6, "code": code, "run_ns": result["run_ns"],
-            "offset_end_mv": result["offset_end_mv"], "offset_op_mv": held["offset_op_mv"]}
+            "mid_mv": held["mid_op_mv"]}
 
 
-meas.run(measure)
+if __name__ == "__main__":
+    meas.run(measure)

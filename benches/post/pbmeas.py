@@ -228,6 +228,20 @@ def hd3(time, values, freq, window, name="the record"):
     return float(db(third / first)), 2 * first
 
 
+def tone_mask(time, vin, vout, tones_mhz=(1, 10, 30), window=1e-6, cutoff_hz=10e6):
+    """Gain of each tone in dB and the largest departure from the Butterworth response (mask_db)."""
+    figures = {}
+    for mhz in tones_mhz:
+        source = tone(time, vin, mhz * 1e6, window)
+        if abs(source) < 1e-6:
+            raise MeasureError(f"no {mhz} MHz tone in vin")
+        output = tone(time, vout, mhz * 1e6, window)
+        figures[f"g{mhz}_db"] = float(db(output / source))
+
+    departures = [abs(figures[f"g{mhz}_db"] - butterworth_db(mhz * 1e6, cutoff_hz)) for mhz in tones_mhz]
+    return {"mask_db": float(max(departures)), **figures}
+
+
 def window_mean(time, values, window):
     """Time average over the last 'window' seconds."""
     t, x = _window(time, values, time[-1] - window)
