@@ -459,3 +459,69 @@ has started to decide, but it is 4 to 9 times the 100 uV row. The preamplifier's
 master still integrating up to the strobe leaves about 2 mV of lag at a 3 ns delay. A cascode
 above each input device would take both the drain capacitance and the kick path off the
 preamplifier's outputs.
+
+Comparator's gate load too large for the master's capacitance
+-------------------------------------------------------------
+With 800 um2 input devices the preamplifier's gates added about 2.5 pF to each side of the master,
+almost all of the fixed part that fc(k) C_m(k) allows (about 46 bank steps in all, against the
+bank's own 31 fixed units and the master's wiring). No count of fixed units could then keep the
+product flat, and the first loop run at tt stopped at code 0. The inputs were halved to 400 um2
+(160 / 2.5 um). Their gates now stand for about 12 units, and one fixed unit keeps fc(k) C_m(k)
+within 0.22% over the codes at tt. The offset at 3 sigma rose from 1.68 to 2.28 mV over 30
+samples at tt, just over the 2.2 mV row, which stays open in signoff/pending. The loop's own
+mismatch row holds with it.
+
+Threshold taps moved by the preamplifier's displacement current
+----------------------------------------------------------------
+In the loop, the first cuts decided several mV away from V_t, by an amount that changed with V_t
+itself. The preamplifier's pairs compare vop with vrp and vrn with von, so their common sources
+follow V_o, and the gates on the string's taps draw displacement current from them while V_o
+ramps. On the bare taps (about 4 kOhm) that moved V_t by up to 6 mV, then it relaxed through the
+decision. A 10 pF MIM on each threshold tap holds V_t within 1 mV through a trial.
+
+Comparator latched while its preamplifier still carried the ramp
+-----------------------------------------------------------------
+With the latch fired 3 ns after strobe, one time constant of the preamplifier, trials that crossed
+V_t in their last few ns came out wrong, in either direction, although the comparator on its own
+bench with inputs held 10 ns before the strobe had 0.1 mV of offset. A bench of the comparator
+with a 100 ns ramp that stops at the strobe showed it. The strobe delay inside pb_cmp now has
+2.8 um gates in its three slow inverters, about 6 ns, and the ramp bench then decides within
+2 mV at every corner.
+
+Master's switches too weak at mid-supply in the cold
+-----------------------------------------------------
+Three faults of pb_tune_switch showed up as a loop that tracked temperature backwards (code 4 at
+-40 C against 12 at 27 C at tt, where the filter needs a higher code in the cold):
+
+* The output chopper (1 / 2 um devices) dropped over 100 mV at the master's 9 uA, so the master's
+  outputs swung twice as far as the capacitors and its output conductance took a share of the
+  current that grew in the cold. The switches are now 8 / 16 um.
+* The input chopper ran on chop directly while the output chopper ran through its enable gates, so
+  the inputs crossed 3 to 6 ns ahead of the outputs and the signal integrated with the wrong sign
+  in between. Both now run on the same enables.
+* The input switches (0.84 / 1.68 um) took 4 to 6 ns in the cold to settle the master's inputs
+  after each crossing. They are now 4 / 8 um.
+
+With standard devices, both halves of every transmission gate passing 0.9 V were nearly off at
+1.71 V and -40 C, which left the master's outputs floating behind the switches and its
+common-mode loop at 35 degrees at ss_cold. Every such switch is now low-threshold (nfet_01v8_lvt,
+and pfet_01v8_lvt at its 0.35 um minimum length). The master's loop then reads 75 degrees or
+more, and the loop's codes at tt run 15, 13 and 12 at -40, 27 and 85 C.
+
+Threshold counted one unit long
+-------------------------------
+The first string had seven series units between the V_i tap and the first fraction where six were
+meant, so alpha was 8.7 against the 7.7 intended, and the loop at tt stopped six codes low. The
+string's comment now counts the whole span from the midpoint to the alpha tap.
+
+Loop bench could not run its cutoff after the transient
+--------------------------------------------------------
+Icarus under d_cosim cannot be started twice in one ngspice session: the AC analysis after the
+loop's transient re-initialised the logic, ngspice printed "This VVP simulation has already run
+and can not be reused" and a count mismatch of the co-simulator's ports, and the sign-off took the
+run as failed. The bench is now a command that runs two decks on the same circuit, the loop and
+then the cutoff, both listing the bias cell and the tuner first so a mismatch sample draws the same
+values in both. It checks that on the master's reference level (ibt), which differs by a few mV
+between samples. Running the whole filter through the loop's transient cost 6 minutes a run, so
+the loop deck carries the bias cell with copies of the cells' reference diodes, and the cutoff
+deck adds the filter's cells.

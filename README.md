@@ -348,6 +348,95 @@ is left open and gives no current, because idd already counts the fifth output. 
 transients with `.option method=gear`: the bank's switch time constant (about 57 ps) is far below a
 useful step, and under the trapezoidal rule a tone run at ss_cold did not finish.
 
+## Tuning loop
+
+The tuning loop (pb_tune) sets the filter's trim code on chip from a reference clock, so a receiver
+needs no code search at test, and a run at the die's own temperature takes out the cutoff's drift
+with temperature. Each filter has its own tuner, because the tuner's master cell takes its reference
+current from the filter's own bias cell (pin ibt).
+
+The analog part (pb_tune_analog) is a master integrator, a reference string and a comparator. The
+master is one pb_gm on ibt, integrating into a pb_capbank2 set by the trial code, one fixed MIM unit
+and the comparator's input gates on each side. That fixed part was chosen so that fc(k) C_m(k),
+with fc(k) the filter's own cutoff at code k, stays within 0.22% over the 32 codes at tt. A poly
+string from vdd to vss, its midpoint held at vcm by a small two-stage amplifier (pb_tune_amp), gives
+V_i (about 26 mV) between two taps one unit either side of the midpoint, and alpha V_i between two
+more taps, with alpha = 8.476 set by unit counts. For each trial the switches (pb_tune_switch) zero
+the capacitors, connect the master's inputs to the V_i taps for exactly T = 100 ns, cross the
+master's inputs and outputs at T / 2 so its own offset cancels, and then hold the capacitors while
+the comparator decides whether V_o is above alpha V_i. V_o = 2 G V_i T / C_m, so the loop sets
+G / C_m, and with it the filter's G / C, from the clock and a ratio of resistor counts. The
+comparator (pb_cmp) is a static preamplifier with two input pairs (vop against vrp and vrn against
+von), a StrongARM latch fired about 6 ns after the strobe, and a latch that holds the decision.
+
+The controller, pb_tune_ctrl, is described below. Its outputs reach the switches, the master's bank
+and the filter's trim pins through the kit's standard-cell buffers.
+
+### Using the tuner
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | Reference clock, 20, 40 or 80 MHz with ref_sel 0, 1 or 2 |
+| rst_n | in | Low through power-up. The filter's pins are 31 while low and the register holds 13 on release |
+| start | in | A rising edge starts a run while auto is high |
+| auto | in | High: the filter takes the loop's code. Low: it takes code_in and the loop is idle |
+| ref_sel[1:0], code_in[4:0] | in | Reference divider and manual code |
+| busy, done | out | done is high from the end of a run until the next start |
+| vcm, vdd, vss | in, supply | As the filter's |
+
+At power-up, hold rst_n low from the start of the supply ramp until at least 0.5 us after its end,
+with the reference clock running. The filter's trim pins are then all high, which is the filter's
+own power-up rule, and the bias cell, vcm and the string have settled. When rst_n is released with
+auto high, a run starts by itself and done rises 5 (N + 3) cycles later (0.69 us at 80 MHz), when
+the filter's pins take the new code. The clock can stop once done is high. To follow a change of
+temperature, give start a rising edge; the filter keeps its old code until the new run ends. With
+auto low the filter takes code_in and the loop does nothing.
+
+The loop benches run the 80 MHz reference (ref_sel = 2). The controller's own bench covers all
+three references in RTL.
+
+### Results
+
+The figures below come from a run of `signoff run signoff/tune.toml` on the tuning loop's branch
+before it landed (the same circuit and seeds as its merge). The tuner's analog cells are
+schematics; pb_gm, pb_bias and both banks are extracted. The run ended SIGNOFF FAIL on the
+project row cmp_offset alone, which stands in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Cutoff at the loop's code, loop at -40 / 27 / 85 C (MHz) | 9.5 to 10.5 | 9.79 / 9.91 / 9.85 | 9.85 / 9.68 / 9.68 | 10.33 / 10.10 / 10.12 |
+| Code the loop left, at -40 / 27 / 85 C | | 15 / 13 / 12 | 1 / 1 / 0 | 31 / 31 / 29 |
+| Cutoff at the loop's code, 30 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.56 to 10.33, mean 9.91, sigma 0.17 | | |
+| Whole circuit from power-up, tone mask (dB) | at most 1.5 | 0.55 (code 13) | 0.80 (code 1) | 0.11 (code 29) |
+| Phase margin, string amplifier / master's common mode (deg) | at least 45 | 66.0 / 79.7 | 73.0 / 102.0 | 61.8 / 74.9 |
+| Comparator offset, 3 sigma of 30 samples at tt (mV) | within 2.2 (project row) | 2.28, missed | | |
+| Comparator delay at 1 mV, strobe to decision (ns) | at most 9 (project row) | 6.05 | 7.13 | 5.24 |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Flow: violations, setup and hold slack (ns), cell area (um2) | 0, at least 0 | 0, 5.10, 0.080, 2320 | | |
+| Run length at 80 MHz (ns) | | 687.5 | 687.5 | 687.5 |
+
+At ss_cold and ff_hot the loop sits at or near the ends of the array, as the filter's own trim does.
+At tt the codes lie inside it and move the way the filter needs (higher in the cold), so a loop
+error in either direction shows there. The mismatch samples' mean sits 0.9% under 10 MHz. The
+threshold was set on the nominal loop at tt, which stopped on code 13 (9.91 MHz), one of the two
+codes equally near the target.
+
+Both planted faults are caught: logic_polarity (the decision kept on the wrong polarity) fails
+logic_bench, and chopper_straight (the chopper's crossed output switches wired straight, so V_i
+cancels over a trial) drives every decision to 0 and fails loop_tt.
+
+The loop bench (benches/loop/run.py) is a command that runs two decks. The first ramps the supply in
+100 ns, holds rst_n low for 0.5 us more, runs the loop with the controller in Icarus through
+d_cosim and stops the clock at done. It carries the filter's bias cell with copies of the cells'
+reference diodes, not the filter's cells, because the whole filter made it 6 minutes a run. The
+second deck holds the same bias cell and tuner as the loop left them, adds the filter's cells on the
+bias cell with the loop's code on their pins, and takes the cutoff by AC. Icarus cannot be started a
+second time in one ngspice session, which is why the cutoff is a second deck rather than a second
+analysis. Both decks list the bias cell and the tuner first, so a mismatch sample draws the same
+values in both, and the bench fails if the master's reference level (ibt) differs between them by
+more than 0.1 mV. The whole-circuit bench (run.py auto) keeps the filter in the transient, and once
+done is high sends the function bench's three tones through it.
+
 ## Tuning loop logic
 
 The tuning loop's controller, pb_tune_ctrl (rtl/pb_tune_ctrl.sv), runs from the reference clock and
