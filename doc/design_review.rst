@@ -319,12 +319,12 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - Every trim pin is high from the start of the supply ramp until 0.5 us after its end, so every
        plate starts at vss. Releasing the pins at the ramp's end is too early, because plates that
        open while the filter is still starting follow their node up too. Every power-up bench
-       follows the rule, the README and the datasheet state it, and the tuner's controller will
-       hold all five code outputs high while rst_n is low and load 13 on release.
+       follows the rule, the README and the datasheet state it, and the tuner's controller holds
+       all five code outputs high while rst_n is low and loads 13 on release.
      - Project row code_load (bench codeload, at most 30 mV at every corner), with the pins-low
-       case printed beside it. The controller's reset test and self-checking bench (tuning loop,
-       not built yet).
-     - yes for the filter, no for the tuning loop
+       case printed beside it. Rows logic_bench and logic_reset, and the whole-circuit rows
+       function_auto_tt and function_auto, whose benches hold rst_n low through power-up.
+     - yes
    * - R33
      - pb_bias's start-up pull-up (pfet_01v8, w = 0.42 um, l = 20 um) falls in a bin whose Pclm is
        negative at ss, a fatal error of BSIM4's parameter check that the sign-off's ngspice set-up

@@ -15,6 +15,10 @@ the cutoff from a pin bus. The filter contains no logic.
                               ^ t[4:0]                             ^ t[4:0]
   pb_bias: one 19.5 uA reference to each G cell,       vcm (0.9 V): every cell's CMFB
            and a fifth (ibt) to the tuning loop
+
+  pb_tune: master pb_gm on ibt --> C_m (bank on the trial code) --> pb_cmp <-- alpha V_i taps
+           string vdd..vss, midpoint at vcm, V_i taps --^      |
+           pb_tune_ctrl (clk, rst_n, start, auto) <-- decision +--> trial code, phases; t[4:0] at done
 ```
 
 Each cell (pb_gm) is a folded cascode with low-threshold NMOS inputs at 0.9 V common mode. Each
@@ -658,11 +662,12 @@ drawn leaves and CI's 1454 s of wall time is over its 15-minute aim.
 
 | Folder | Contents |
 |---|---|
-| cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank1, pb_capbank2, and the top level pb_lpf with pb_lpf_open |
+| cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank1, pb_capbank2, and the top level pb_lpf with pb_lpf_open; the tuner's pb_tune_string, pb_tune_amp, pb_tune_switch and pb_cmp, and pb_tune_analog with pb_tune_open above them |
 | layout/ | One script per drawn cell (pb_gm.py, pb_bias.py, and pb_capbank.py for both banks) with Magic's device generators, the antenna check and the script that renders a cell |
 | benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), ibt_load.inc (a copy of a cell's reference diode on ibt where no tuner is present), the headroom bench's generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
 | benches/post/ | The measurement code that turns each bench's data into its figures, the model's characterisation code, and the replica generator |
 | benches/logic/ | The logic bench's command, and the deck that runs the logic through d_cosim |
+| benches/loop/ | The loop and whole-circuit benches: the shared circuit, the logic's d_cosim instance, the loop, cutoff and whole-circuit decks, and the command that runs them |
 | benches/model/ | The model bench: block decks of pb_gm and the two banks, the transistor and model filters at every code, and the script that runs them |
 | models/ | The Verilog-A transconductor and trim bank, the model filter subcircuit, and each corner's values (models/corners/, generated) |
 | rtl/ | The tuning loop's controller (pb_tune_ctrl) and its d_cosim wrapper |
@@ -691,5 +696,9 @@ schematic and layout together (must fail startup at both ramps and every corner 
 bias_startup in bias.toml), both degeneration halves drawn and netlisted at half
 length (must fail model_trim, the model's cutoff at the trimmed code, which the model only sees
 through its characterisation) and one pair of input fingers drawn onto the other folding node
-(must fail LVS in gm.toml). tune.toml plants one in the tuning loop's logic: the controller keeps
-the trial bit on the wrong comparator polarity (must fail logic_bench).
+(must fail LVS in gm.toml). tune.toml plants two: the controller keeps the trial bit on the wrong comparator polarity (must
+fail logic_bench), and the chopper's crossed output switches are wired straight (must fail
+loop_tt). The tuner's own benches are loop and auto (benches/loop/), tunestab (the phase margins of
+the string amplifier and of the master's common-mode loop, each broken in its own copy at code 0),
+cmpoffset (the comparator's offset from a staircase of strobed decisions, its delay and its kick),
+logic and flow.
