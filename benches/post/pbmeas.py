@@ -369,6 +369,26 @@ def loop_margin(freq, loop):
 
 # Start-up
 
+def loop_margins(path, cases):
+    """Phase margin and unity-gain frequency of each loop in a wrdata file, and the worst margin.
+
+    cases maps each column to the name its figures take (pm<name>_deg, fu<name>_mhz).
+    """
+    freq, data = read_wrdata(path, list(cases))
+    margins, unity = {}, {}
+    for column, case in cases.items():
+        try:
+            fu, margin, positive = loop_margin(freq, data[column])
+        except MeasureError as error:
+            raise MeasureError(f"{column}: {error}") from None
+        if positive:
+            note(f"{column} is positive feedback at the lowest frequency, its margin reads 0")
+        margins[f"pm{case}_deg"] = margin
+        unity[f"fu{case}_mhz"] = fu / 1e6
+
+    return {"pm_deg": min(margins.values()), **margins, **unity}
+
+
 def ramp_end():
     """End of the run's supply ramp in seconds, from signoff's SIGNOFF_RAMP."""
     ramp = os.environ.get("SIGNOFF_RAMP")
