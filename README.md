@@ -514,14 +514,15 @@ outputs, and leaves start and rst_n untimed because each has its own synchronise
 the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners together. After it, OpenSTA
 reads 6_final.odb with its SPEF and one corner at a time, and flow/report.py prints the worst setup
 and hold slack of the two, the violations (routing DRC, antenna, and maximum slew, capacitance and
-fanout) and the cell area, taps included.
+fanout) and the cell area, taps included. The figures are from the flow bench of the tuning loop's
+sign-off run named under Tuning loop, Results, with the first cut's `make flow` in brackets.
 
 | Figure | Value |
 |---|---|
 | Violations | 0 |
-| Worst setup slack (ns) | 5.04, slow corner, auto to code |
-| Worst hold slack (ns) | 0.097, fast corner, removal of trial[3] from the reset synchroniser |
-| Cell area (um2) | 2326 (37 flops) |
+| Worst setup slack (ns) | 5.10 at the slow corner (5.04 before, auto to code) |
+| Worst hold slack (ns) | 0.080 at the fast corner (0.097 before chop was held through the strobe cycle) |
+| Cell area (um2) | 2320 (2326 before, 37 flops) |
 | Run time of `make flow` | 5.5 minutes |
 
 ### Co-simulation in ngspice
@@ -657,6 +658,26 @@ took 216 s on it beside 221 s for commit aefb5d1, both run at once while the mac
 work. The rise in the table is therefore the machine's, apart from the two new benches, reach and
 codeload, which add 277 s. On this machine the rows' total is over the 4000 s the plan set for the
 drawn leaves and CI's 1454 s of wall time is over its 15-minute aim.
+
+The tuning loop's configuration was timed on its own before it landed, by
+`python3 benches/cputime.py build/signoff/tune` after `signoff run signoff/tune.toml` on its branch
+(7 or 8 runs at once on 8 cores):
+
+| Bench | Runs | Single-threaded time (s) | Longest run (s) | Limit (minutes) |
+|---|---|---|---|---|
+| loop | 40 | 4883 | 154 | 10 |
+| auto | 3 | 2640 | 887 | 45 |
+| cmpoffset | 33 | 1511 | 56 | 5 |
+| flow | 1 | 276 | 276 | 30 |
+| tunestab | 3 | 36 | 13 | 5 |
+| logic | 1 | 1 | 1 | 3 |
+| rows, total | 81 | 9347 | | |
+| faults (chopper_straight, logic_polarity) | 2 | 152 | 151 | |
+
+It adds about 9500 s of single-threaded time to the filter's 6091 s, against the 6000 s the plan
+allows for the whole sign-off, and CI's wall time grows by about as much again as the filter's.
+Most of it is the 40 loop runs (0.8 us of power-up and a 0.69 us run at 0.5 ns steps, then the
+cutoff) and the whole-circuit runs, which carry the filter through 3.2 us.
 
 ## Layout of the repository
 
