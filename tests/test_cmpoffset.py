@@ -14,7 +14,8 @@ START = 200e-9
 LEAD = 100e-9
 WIDTH = 12.5e-9
 EDGE = 100e-12
-STAIR = -6e-3 + 0.25e-3 * np.arange(49)
+COARSE = -6e-3 + 2e-3 * np.arange(7)
+STEP = 0.25e-3
 
 
 def write_record(path, levels, threshold, rise_delay=1.5e-9, fall_delay=1.2e-9, sign=1,
@@ -76,9 +77,36 @@ def toggles(offset, count=5):
     return [offset + (1e-3 if number % 2 else -1e-3) for number in range(count)]
 
 
-def write_run(folder, threshold, expected, kicks=(20e-6, 35e-6), **options):
-    write_record(folder / "cmpstair.dat", STAIR, threshold, **options)
+def coarse_decisions(threshold, flipped=()):
+    decisions = (COARSE > threshold).astype(int)
+    decisions[list(flipped)] ^= 1
+    return decisions
+
+
+def fine_levels(decisions, step=STEP):
+    """The fine staircase the deck runs over the coarse step, one level beyond each end, clipped."""
+    low = int(np.count_nonzero(decisions == 0))
+    first = max(COARSE[0], COARSE[low - 1] - step)
+    last = min(COARSE[-1], COARSE[low] + step)
+    return first + step * np.arange(round((last - first) / step) + 1)
+
+
+def write_run(folder, threshold, expected, kicks=(20e-6, 35e-6), coarse_flipped=(), **options):
+    """Coarse and fine staircases and the delay strobes; the deck leaves the last two out when the
+    coarse staircase has no step from 0 to 1."""
+    write_record(folder / "cmpcoarse.dat", COARSE, threshold, flipped=coarse_flipped, **options)
+    decisions = coarse_decisions(threshold, coarse_flipped)
+    if decisions.all() or not decisions.any():
+        return
+    write_record(folder / "cmpstair.dat", fine_levels(decisions), threshold, **options)
     write_record(folder / "cmpdelay.dat", toggles(expected), threshold, kicks=kicks, **options)
+
+
+def write_stairs(folder, threshold, fine=None, fine_flipped=()):
+    write_record(folder / "cmpcoarse.dat", COARSE, threshold)
+    if fine is None:
+        fine = fine_levels(coarse_decisions(threshold))
+    write_record(folder / "cmpstair.dat", fine, threshold, flipped=fine_flipped)
 
 
 @pytest.mark.parametrize("threshold, expected", [(0.8e-3, 0.875e-3), (-1.3e-3, -1.375e-3), (0.1e-3, 0.125e-3)])
@@ -122,49 +150,90 @@ def test_decision_not_held(tmp_path):
 
 
 def test_not_monotonic(tmp_path):
-    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3, flipped=(10,))
-    write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 0.8e-3, kicks=(0, 0))
-    fails("cmpoffset", tmp_path, "not monotonic between -3.5 and 0.75 mV")
+    write_record(tmp_path / "cmpcoarse.dat", COARSE, 0.8e-3, flipped=(1,))
+    fails("cmpoffset", tmp_path, "not monotonic between -4 and 0 mV")
+    write_stairs(tmp_path, 0.8e-3, fine_flipped=(2,))
+    fails("cmpoffset", tmp_path, "not monotonic between 0.25 and 0.75 mV")
+
+
+@pytest.mark.parametrize("threshold, flipped, expected", [(2.1e-3, (4,), 2.125e-3), (-0.1e-3, (3,), -0.125e-3)])
+def test_coarse_end_decided_the_other_way(tmp_path, threshold, flipped, expected):
+    write_run(tmp_path, threshold, expected, coarse_flipped=flipped)
+    values, _ = figures("cmpoffset", tmp_path)
+    assert values["offset_mv"] == pytest.approx(1e3 * expected, abs=1e-4)
+
+
+@pytest.mark.parametrize("threshold, expected", [(-5.9e-3, -5.875e-3), (5.9e-3, 5.875e-3)])
+def test_offset_near_staircase_ends(tmp_path, threshold, expected):
+    write_run(tmp_path, threshold, expected)
+    values, _ = figures("cmpoffset", tmp_path)
+    assert values["offset_mv"] == pytest.approx(1e3 * expected, abs=1e-4)
+
+
+def test_fine_short_of_coarse_step(tmp_path):
+    write_stairs(tmp_path, 0.8e-3, fine=0.5e-3 + STEP * np.arange(9))
+    fails("cmpoffset", tmp_path, "fine staircase spans 0.5 to 2.5 mV, short of the coarse step from 0 to 2 mV")
+    write_stairs(tmp_path, 0.8e-3, fine=-0.25e-3 + STEP * np.arange(8))
+    fails("cmpoffset", tmp_path, "spans -0.25 to 1.5 mV, short")
+
+
+def test_fine_step_too_coarse(tmp_path):
+    write_stairs(tmp_path, 0.8e-3, fine=fine_levels(coarse_decisions(0.8e-3), step=0.5e-3))
+    fails("cmpoffset", tmp_path, "steps 0.5 mV at the offset")
+
+
+def test_fine_sign_swapped(tmp_path):
+    write_record(tmp_path / "cmpcoarse.dat", COARSE, 0.8e-3)
+    write_record(tmp_path / "cmpstair.dat", fine_levels(coarse_decisions(0.8e-3)), 0.8e-3, sign=-1)
+    fails("cmpoffset", tmp_path, "sign is swapped")
 
 
 def test_wrong_delay_decision(tmp_path):
-    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_stairs(tmp_path, 0.8e-3)
     write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 2.5e-3)
     fails("cmpoffset", tmp_path, "decided 0 at \\+1 mV")
 
 
 def test_overdrive_off(tmp_path):
-    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_stairs(tmp_path, 0.8e-3)
     write_record(tmp_path / "cmpdelay.dat", toggles(1.875e-3), 0.8e-3)
     fails("cmpoffset", tmp_path, "overdrive")
 
 
 def test_missing_inputs(tmp_path):
     fails("cmpoffset", None, "SIGNOFF_DIR is not set")
+    fails("cmpoffset", tmp_path, "cmpcoarse.dat: No such file")
+    write_record(tmp_path / "cmpcoarse.dat", COARSE, 0.8e-3)
     fails("cmpoffset", tmp_path, "cmpstair.dat: No such file")
-    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_stairs(tmp_path, 0.8e-3)
     fails("cmpoffset", tmp_path, "cmpdelay.dat: No such file")
 
 
 def test_missing_column(tmp_path):
     time = np.linspace(0, 1e-6, 11)
-    benchdata.write_wrdata(tmp_path / "cmpstair.dat", "time", time, {"v(strobe)": time, "vin": time})
+    benchdata.write_wrdata(tmp_path / "cmpcoarse.dat", "time", time, {"v(strobe)": time, "vin": time})
     fails("cmpoffset", tmp_path, "no column v\\(dec\\)")
+    write_record(tmp_path / "cmpcoarse.dat", COARSE, 0.8e-3)
+    benchdata.write_wrdata(tmp_path / "cmpstair.dat", "time", time, {"v(dec)": time, "vin": time})
+    fails("cmpoffset", tmp_path, "no column v\\(strobe\\)")
 
 
 def test_missing_kick_column(tmp_path):
-    write_record(tmp_path / "cmpstair.dat", STAIR, 0.8e-3)
+    write_stairs(tmp_path, 0.8e-3)
     write_record(tmp_path / "cmpdelay.dat", toggles(0.875e-3), 0.8e-3)
     fails("cmpoffset", tmp_path, "no column vo")
 
 
 def test_garbled(tmp_path):
+    shutil.copy(CASES / "garbled.dat", tmp_path / "cmpcoarse.dat")
+    fails("cmpoffset", tmp_path, "is not a number")
+    write_record(tmp_path / "cmpcoarse.dat", COARSE, 0.8e-3)
     shutil.copy(CASES / "garbled.dat", tmp_path / "cmpstair.dat")
     fails("cmpoffset", tmp_path, "is not a number")
 
 
 def test_no_strobe(tmp_path):
     time = np.linspace(0, 1e-6, 11)
-    benchdata.write_wrdata(tmp_path / "cmpstair.dat", "time", time,
+    benchdata.write_wrdata(tmp_path / "cmpcoarse.dat", "time", time,
                            {"v(strobe)": 0 * time, "v(dec)": 0 * time, "vin": time})
     fails("cmpoffset", tmp_path, "no strobe")

@@ -1,4 +1,4 @@
-"""Comparator offset from a staircase of strobed decisions, the decision delay at 1 mV overdrive and the kick on its inputs."""
+"""Comparator offset from a coarse and a fine staircase of strobed decisions, the decision delay at 1 mV overdrive and the kick on its inputs."""
 
 import numpy as np
 
@@ -10,6 +10,11 @@ INPUTS = ["vo", "vt"]
 # overdrive of the delay strobes, nominal and the band accepted around it
 OVERDRIVE = 1e-3
 OVERDRIVE_BAND = (0.75e-3, 1.25e-3)
+
+# fine staircase's step, the largest step accepted at the offset, and the slack on its span
+FINE_STEP = 0.25e-3
+FINE_STEP_MAX = 0.3e-3
+SPAN_SLACK = 0.05e-3
 
 
 def crossings(time, values, level, rising):
@@ -79,8 +84,8 @@ def decisions(name):
     return time, dec, inputs, rise, high, result
 
 
-def offset(inputs, outcomes):
-    """Midpoint between the last input decided 0 and the first decided 1, on a rising staircase."""
+def bracket(inputs, outcomes):
+    """Last input decided 0 and first input decided 1, on a rising staircase."""
     if len(inputs) < 3 or np.any(np.diff(inputs) <= 0):
         raise meas.MeasureError("the staircase's inputs do not rise from strobe to strobe")
     outcomes = np.asarray(outcomes)
@@ -97,7 +102,26 @@ def offset(inputs, outcomes):
     if last_zero != first_one - 1:
         raise meas.MeasureError(f"decisions are not monotonic between {1e3 * inputs[min(first_one, last_zero)]:.3g} "
                                 f"and {1e3 * inputs[max(first_one, last_zero)]:.3g} mV")
-    return (inputs[last_zero] + inputs[first_one]) / 2
+    return inputs[last_zero], inputs[first_one]
+
+
+def offset(coarse, inputs, outcomes):
+    """Midpoint of the fine staircase's step from 0 to 1. Its span must cover the coarse step."""
+    low, high = coarse
+    if inputs[0] > low + SPAN_SLACK or inputs[-1] < high - SPAN_SLACK:
+        raise meas.MeasureError(f"the fine staircase spans {1e3 * inputs[0]:.4g} to {1e3 * inputs[-1]:.4g} mV, "
+                                f"short of the coarse step from {1e3 * low:.4g} to {1e3 * high:.4g} mV")
+    low, high = bracket(inputs, outcomes)
+    if high - low > FINE_STEP_MAX:
+        raise meas.MeasureError(f"the fine staircase steps {1e3 * (high - low):.3g} mV at the offset, "
+                                f"{1e3 * FINE_STEP:g} mV expected")
+    return (low + high) / 2
+
+
+def staircase(name):
+    """Input and decision of every strobe of a staircase record."""
+    _, _, inputs, _, _, result = decisions(name)
+    return inputs, [decision for decision, _ in result]
 
 
 def delay(time, dec, inputs, rise, high, result, threshold):
@@ -136,8 +160,8 @@ def kick(name):
 
 
 def measure():
-    _, _, inputs, _, _, result = decisions("cmpstair.dat")
-    threshold = offset(inputs, [decision for decision, _ in result])
+    coarse = bracket(*staircase("cmpcoarse.dat"))
+    threshold = offset(coarse, *staircase("cmpstair.dat"))
     longest = delay(*decisions("cmpdelay.dat"), threshold)
     return {"offset_mv": 1e3 * threshold, "delay_ns": 1e9 * longest, "kick_uv": 1e6 * kick("cmpdelay.dat")}
 
