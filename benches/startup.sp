@@ -40,8 +40,9 @@ xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
 * ramp and 32 us after it, from all nodes at 0 V
 * The settled rules hold each sample against the supply current 20 us later, so 32 us judges a
-* settling time of up to 12 us. Steps of up to 50 ns are left to the truncation error control.
-.tran 10n {ramp+32u} 0 50n uic
+* settling time of up to 12 us. Steps of up to 0.5 us are left to the truncation error control,
+* which keeps them short wherever the filter moves; the slow ramp and the settled tail need no more.
+.tran 10n {ramp+32u} 0 500n uic
 
 .control
 set num_threads=1
