@@ -75,6 +75,10 @@ wrdata gm_cm.dat ycm
 alterparam aoc=0
 reset
 save vodp#branch vodn#branch
+
+* Every point of this sweep fails its first Newton pass and ends in gmin stepping, so noopiter
+* skips the second Newton pass that would fail as well before the gmin steps.
+option noopiter
 dc vx -1 1 0.01
 let id = (i(vodp) - i(vodn))/2
 wrdata gm_dc.dat id

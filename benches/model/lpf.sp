@@ -41,6 +41,10 @@ rt4 code4 t4 1k
 xcadcp outp 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 xcadcn outn 0 sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7 m=17
 
+* Every operating point of this deck fails its first Newton pass from the kit's junction guesses,
+* and gmin stepping starts again from zero whatever that pass left, so noopiter skips it.
+.option noopiter
+
 .include $ROOT/benches/trim_search.inc
 
 .control
