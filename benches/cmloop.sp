@@ -62,7 +62,14 @@ vinjnc s2nc outnc dc 0 ac 1
 .control
 set num_threads=1
 save n1pa n1na s1pa s1na outpb outnb s2pb s2nb outpc outnc s2pc s2nc
-ac dec 40 10k 10g
+
+* The operating point's first Newton pass fails from the kit's junction guesses, and gmin stepping
+* starts again from zero whatever it left, so noopiter skips it and changes no result.
+option noopiter
+
+* The read-out needs only the first fall through unity, below 50 MHz at every corner, so the sweep
+* ends at 1 GHz on the same 40 points a decade.
+ac dec 40 10k 1g
 
 * return ratio: returned common mode over injected common mode, negated
 let t1 = -(v(n1pa)+v(n1na))/(v(s1pa)+v(s1na))
