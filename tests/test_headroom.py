@@ -31,16 +31,38 @@ def test_committed_include_is_current():
 def test_stale_include_fails(tmp_path):
     shutil.copytree(CASE, tmp_path / "case")
     root = tmp_path / "case"
-    assert generate(root, "--check").returncode == 1
-    assert generate(root).returncode == 0
-    assert generate(root, "--check").returncode == 0
+    assert generate(root, "--check", "--target", "filter").returncode == 1
+    assert generate(root, "--target", "filter").returncode == 0
+    assert generate(root, "--check", "--target", "filter").returncode == 0
 
     cell = root / "cells" / "pb_gm.spice"
     cell.write_text(cell.read_text().replace("xm4n outn vbp fn vdd sky130_fd_pr__pfet_01v8_lvt w=20",
                                              "xm4n outn vbp fn vdd sky130_fd_pr__pfet_01v8_lvt w=24"))
-    done = generate(root, "--check")
+    done = generate(root, "--check", "--target", "filter")
     assert done.returncode == 1
     assert "headroom_replica.inc is stale" in done.stderr
+
+
+def test_missing_target_fails(tmp_path):
+    # the case holds the filter's cells only, so the tuner's target cannot be read
+    shutil.copytree(CASE, tmp_path / "case")
+    done = generate(tmp_path / "case")
+    assert done.returncode == 1
+    assert "tuner" in done.stderr and "pb_tune_analog.spice" in done.stderr
+
+
+def test_tuner_devices():
+    devices = replica.devices(ROOT, replica.TUNER)
+    assert all(path.startswith("xtune.xopen.xgm.") for path in devices_paths(devices))
+    paths = devices_paths(devices)
+    assert len(paths) == len(set(paths)) == 34
+    assert "xtune.xopen.xgm.xcm.xmta" in paths
+    first = next(device for device in devices if device["path"] == "xtune.xopen.xgm.xm4p")
+    assert first["nodes"][0] == "xtune.op"
+
+
+def devices_paths(devices):
+    return [device["path"] for device in devices]
 
 
 def case_devices():

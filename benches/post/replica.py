@@ -1,24 +1,47 @@
-"""Writes the headroom bench's replica devices from the schematics (--check: fail when stale)."""
+"""Writes the headroom benches' replica devices from the schematics (--check: fail when stale)."""
 
 import argparse
 import pathlib
 import re
 import sys
 import tomllib
+import typing
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-BENCH = "benches/headroom.sp"
-CELLS = ["cells/pb_lpf.spice", "cells/pb_gm.spice", "cells/pb_cmfb.spice", "cells/pb_bias.spice",
-         "cells/pb_capbank1.spice", "cells/pb_capbank2.spice"]
-OUTPUT = "benches/headroom_replica.inc"
-CONFIG = "signoff/lpf.toml"
-COVERED = ("pb_gm", "pb_cmfb", "pb_bias")
-TOP = "xdut"
 MOSFET = re.compile(r"sky130_fd_pr__([np])fet_\w+")
 SIZES = ("w", "l", "nf", "ad", "as", "pd", "ps", "m")
 # A comment that only mentions triode (a pair whose lower device is meant, a device kept out of
 # it) must not exempt the line below, so the comment line has to begin with the word.
 TRIODE = re.compile(r"^\*+\s*triode\b", re.IGNORECASE)
+
+
+class Target(typing.NamedTuple):
+    """One headroom bench: the file with its top instance, the include it reads, the configuration
+    whose layout keys say which cells are extracted, the schematics, and the cells whose devices
+    get a replica."""
+    name: str
+    bench: str
+    output: str
+    config: str
+    cells: tuple
+    covered: tuple
+    top: str
+
+
+FILTER = Target("filter", "benches/headroom.sp", "benches/headroom_replica.inc", "signoff/lpf.toml",
+                ("cells/pb_lpf.spice", "cells/pb_gm.spice", "cells/pb_cmfb.spice", "cells/pb_bias.spice",
+                 "cells/pb_capbank1.spice", "cells/pb_capbank2.spice"),
+                ("pb_gm", "pb_cmfb", "pb_bias"), "xdut")
+
+# the tuner's master, whose bias cell the filter's bench already covers
+TUNER = Target("tuner", "benches/loop/master.inc", "benches/tunehead_replica.inc", "signoff/tune.toml",
+               ("cells/pb_lpf.spice", "cells/pb_gm.spice", "cells/pb_cmfb.spice", "cells/pb_bias.spice",
+                "cells/pb_capbank2.spice", "cells/pb_tune_analog.spice", "cells/pb_tune_string.spice",
+                "cells/pb_tune_amp.spice", "cells/pb_tune_switch.spice", "cells/pb_cmp.spice"),
+                ("pb_gm", "pb_cmfb"), "xtune")
+
+TARGETS = {target.name: target for target in (FILTER, TUNER)}
+CONFIG = FILTER.config
 
 
 class ReplicaError(Exception):
@@ -81,11 +104,11 @@ def read_subcircuits(paths):
     return subcircuits
 
 
-def top_instance(bench):
+def top_instance(bench, top):
     for number, text, comments in logical_lines(bench):
-        if text.split()[0].lower() == TOP:
+        if text.split()[0].lower() == top:
             return split_instance(text)
-    raise ReplicaError(f"{bench.name}: no instance {TOP}")
+    raise ReplicaError(f"{bench.name}: no instance {top}")
 
 
 def drawn_cells(root, config=CONFIG):
@@ -103,7 +126,8 @@ def drawn_cells(root, config=CONFIG):
     return {name for name, layout in layouts.items() if layout}
 
 
-def flatten(subcircuits, name, nodes, model, prefix, devices, drawn=frozenset(), inside=None):
+def flatten(subcircuits, name, nodes, model, prefix, devices, drawn=frozenset(), inside=None,
+            covered=FILTER.covered):
     """inside is the path of the drawn cell that holds this instance, if any. The extracted netlist
     is flat there, so a net of a subcell is named like x1_n under the drawn cell's path."""
     if model not in subcircuits:
@@ -128,7 +152,7 @@ def flatten(subcircuits, name, nodes, model, prefix, devices, drawn=frozenset(),
         resolved = [net(node) for node in inner_nodes]
         kind = MOSFET.fullmatch(inner_model)
         if kind:
-            if model not in COVERED:
+            if model not in covered:
                 continue
             if len(resolved) != 4:
                 raise ReplicaError(f"{cell['file']} line {number}: {inner} has {len(resolved)} nodes")
@@ -146,18 +170,18 @@ def flatten(subcircuits, name, nodes, model, prefix, devices, drawn=frozenset(),
                 "params": params,
             })
         elif inner_model in subcircuits:
-            flatten(subcircuits, inner, resolved, inner_model, path + ".", devices, drawn, inside)
+            flatten(subcircuits, inner, resolved, inner_model, path + ".", devices, drawn, inside, covered)
         elif not inner_model.startswith("sky130_fd_pr__"):
             raise ReplicaError(f"{cell['file']} line {number}: no subcircuit {inner_model}")
 
 
-def devices(root=ROOT):
-    subcircuits = read_subcircuits([root / name for name in CELLS])
-    name, nodes, model, params = top_instance(root / BENCH)
+def devices(root=ROOT, target=FILTER):
+    subcircuits = read_subcircuits([root / name for name in target.cells])
+    name, nodes, model, params = top_instance(root / target.bench, target.top)
     found = []
-    flatten(subcircuits, name, nodes, model, "", found, drawn_cells(root))
+    flatten(subcircuits, name, nodes, model, "", found, drawn_cells(root, target.config), covered=target.covered)
     if not found:
-        raise ReplicaError(f"no MOSFET of {', '.join(COVERED)} under {TOP}")
+        raise ReplicaError(f"no MOSFET of {', '.join(target.covered)} under {target.top}")
     return found
 
 
@@ -165,7 +189,7 @@ def replica_name(path):
     return "xr_" + path.replace(".", "_")
 
 
-def render(found):
+def render(found, target=FILTER):
     nets = []
     for device in found:
         for node in device["nodes"]:
@@ -183,9 +207,10 @@ def render(found):
     def probe(net):
         return "hr0" if net == "0" else node(net)
 
-    out = [f"* Generated by benches/post/replica.py from {BENCH}, {CONFIG} and {', '.join(CELLS)}. Do not edit.",
+    out = [f"* Generated by benches/post/replica.py from {target.bench}, {target.config} and "
+           f"{', '.join(target.cells)}. Do not edit.",
            "",
-           "* one source per filter net, set by the bench after the transient",
+           "* one source per circuit net, set by the bench after the transient",
            "vhr0 hr0 0 0"]
     for net in nets:
         out.append(f"vhr{index[net]} hr{index[net]} 0 0")
@@ -211,23 +236,28 @@ def render(found):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="write or check the headroom bench's replica include")
-    parser.add_argument("--check", action="store_true", help="compare with the committed file")
+    parser = argparse.ArgumentParser(description="write or check the headroom benches' replica includes")
+    parser.add_argument("--check", action="store_true", help="compare with the committed files")
     parser.add_argument("--root", type=pathlib.Path, default=ROOT)
+    parser.add_argument("--target", action="append", choices=list(TARGETS), help="only these (default: all)")
     arguments = parser.parse_args()
-    try:
-        text = render(devices(arguments.root))
-    except (ReplicaError, OSError) as error:
-        print(f"replica.py: {error}", file=sys.stderr)
-        return 1
-    target = arguments.root / OUTPUT
-    if arguments.check:
-        if not target.exists() or target.read_text() != text:
-            print(f"replica.py: {OUTPUT} is stale, run python3 benches/post/replica.py", file=sys.stderr)
-            return 1
-        return 0
-    target.write_text(text)
-    return 0
+    status = 0
+    for name in arguments.target or list(TARGETS):
+        target = TARGETS[name]
+        try:
+            text = render(devices(arguments.root, target), target)
+        except (ReplicaError, OSError) as error:
+            print(f"replica.py: {name}: {error}", file=sys.stderr)
+            status = 1
+            continue
+        path = arguments.root / target.output
+        if arguments.check:
+            if not path.exists() or path.read_text() != text:
+                print(f"replica.py: {target.output} is stale, run python3 benches/post/replica.py", file=sys.stderr)
+                status = 1
+        else:
+            path.write_text(text)
+    return status
 
 
 if __name__ == "__main__":
