@@ -65,8 +65,9 @@ build/models/%.osdi: models/%.va
 
 # doc/datasheet.md from one sign-off run and the model filter, outside CI
 RUN ?= build/signoff/lpf
+TUNE_RUN ?= build/signoff/tune
 datasheet: models
-	$(PYTHON) benches/datasheet.py --run $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) benches/datasheet.py --run $(RUN) --tune-run $(TUNE_RUN) --name "$(RUN_NAME)"
 
 # tuning loop's controller: its testbench and reset test in Icarus, and the OpenROAD flow
 logic:

@@ -83,6 +83,19 @@ NOISE_TOLERANCE = 0.01
 OFFSET_TOLERANCE_MV = 1e-3
 CODE_LOAD_TOLERANCE_MV = 1e-3
 
+# the tuner's sign-off run
+TUNE_CONFIG = "signoff/tune.toml"
+LOOP_SAMPLES = 30
+# (N, clock in MHz) for each reference that the controller accepts: a run takes 5 (N + 3) cycles
+REFERENCES = ((2, 20), (4, 40), (8, 80))
+# the error budget's lines in %, as planned, each way
+BUDGET = (("Quantization, threshold half a step low", 1.1),
+          ("Master offset left after chopping", 0.3),
+          ("Comparator offset, 3 sigma, referred to alpha V_i", 1.0),
+          ("G of the master against the filter's cells, 3 sigma", 1.0),
+          ("C_m against the filter over the codes", 0.5),
+          ("Master departures over the corners", 1.0))
+
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 PASSIVES = {"high": "high", "low": "low", None: "nominal"}
 
@@ -838,7 +851,8 @@ def large_signal_text(large, source):
             f"{source} pb_gm. Its trim codes match the sign-off run's at every corner.")
 
 
-def write_markdown(path, corners, conditions, rows, run_name, cells, reports, folder_count, plots, large):
+def write_markdown(path, corners, conditions, rows, run_name, cells, reports, folder_count, plots, large,
+                   tuner_lines=()):
     names = [corner["name"] for corner in corners]
     source = cells["pb_gm"]
     measured = source.capitalize()
@@ -1069,6 +1083,8 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
                    lambda c: f"{c['curve_err_pct']:.2f}")]))
     text.append(caption("Model bench, characterised on the extracted pb_gm", run_name))
 
+    text.extend(tuner_lines)
+
     text.append("## Layout of pb_gm")
     text.append("One pb_gm with its pb_cmfb is drawn flat in one cell, every half mirroring the other about the "
                 "vertical axis. "
@@ -1080,6 +1096,184 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
     return path
 
 
+# the tuner
+
+def sample_statistics(values):
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise DatasheetError(f"{len(values)} samples, no spread")
+    return {"min": float(values.min()), "max": float(values.max()), "mean": float(values.mean()),
+            "sigma": float(values.std(ddof=1))}
+
+
+def first_strobe_threshold(path):
+    """V_t (alpha V_i) at the first strobe of a loop run, from the loop bench's record."""
+    time, data = meas.read_wrdata(path, ["vt", "strobe"])
+    high = np.nonzero(data["strobe"] > 0.9)[0]
+    if len(high) == 0:
+        raise DatasheetError(f"{path}: no strobe")
+    return float(data["vt"][high[0]])
+
+
+def read_tuner(runs):
+    """Figures of one sign-off run of signoff/tune.toml."""
+    tuner = {"loop": {}, "corners": {}}
+    for corner in CORNERS:
+        for temp in TEMPERATURES:
+            log = runs.file("loop", f"{corner}_temp_{temp}", "command.log")
+            tuner["loop"][(corner, temp)] = {"fc": printed_figure(log, "fc_mhz"),
+                                             "code": int(printed_figure(log, "code"))}
+        auto = runs.file("auto", corner, "command.log")
+        comparator = runs.file("cmpoffset", corner, "post.log")
+        stability = runs.file("tunestab", corner, "post.log")
+        tuner["corners"][corner] = {
+            "auto_code": int(printed_figure(auto, "code")), "mask": printed_figure(auto, "mask_db"),
+            "delay": printed_figure(comparator, "delay_ns"), "kick": printed_figure(comparator, "kick_uv"),
+            "pm_amp": printed_figure(stability, "pm_amp_deg"), "pm_master": printed_figure(stability, "pm_master_deg"),
+            "flat": printed_figure(runs.file("flatness", corner, "command.log"), "flat_pct"),
+            "spread": printed_figure(runs.file("flatness", corner, "command.log"), "spread_pct"),
+            "headroom": printed_figure(runs.file("tunehead", corner, "post.log"), "margin_min_mv"),
+        }
+
+    samples = [runs.file("loop", f"tt_sample_{index}", "command.log") for index in range(1, LOOP_SAMPLES + 1)]
+    tuner["samples"] = sample_statistics([printed_figure(log, "fc_mhz") for log in samples])
+    tuner["sample_codes"] = sorted({int(printed_figure(log, "code")) for log in samples})
+    offsets = [printed_figure(runs.file("cmpoffset", f"tt_sample_{index}", "post.log"), "offset_mv")
+               for index in range(1, LOOP_SAMPLES + 1)]
+    tuner["offset"] = sample_statistics(offsets)
+
+    typical = runs.folder("loop", "tt_temp_27")
+    tuner["run_ns"] = printed_figure(typical / "command.log", "run_ns")
+    tuner["threshold_mv"] = 1000 * first_strobe_threshold(typical / "loop_tran.dat")
+    tuner["record"] = typical / "loop_tran.dat"
+
+    flow = runs.file("flow", "tt", "command.log")
+    tuner["flow"] = {name: printed_figure(flow, name)
+                     for name in ("violations", "setup_slack_ns", "hold_slack_ns", "area_um2")}
+    logic = runs.file("logic", "tt", "command.log")
+    tuner["logic"] = {name: int(printed_figure(logic, name)) for name in ("failures", "x_outputs")}
+    return tuner
+
+
+def plot_loop_run(tuner, run_name, path):
+    time, data = meas.read_wrdata(tuner["record"], ["vo", "vt", "strobe", "dec"])
+    figure, axes = new_plot("Master output and threshold through a loop run (tt, 27 C, 80 MHz reference)", run_name)
+    axes.plot(time * 1e6, data["vo"] * 1e3, label="V_o (capacitors)", linewidth=0.8)
+    axes.plot(time * 1e6, data["vt"] * 1e3, label="alpha V_i (threshold)", linewidth=0.8)
+    axes.plot(time * 1e6, data["strobe"] * 100, label="strobe (x100 mV/V)", linewidth=0.5, color="grey")
+    axes.set_xlabel("time (us)", fontsize=8)
+    axes.set_ylabel("mV", fontsize=8)
+    axes.legend(fontsize=7)
+    return save_plot(figure, path)
+
+
+def tuner_markdown(tuner, corners, run_name, plot, path):
+    """The datasheet's lines on the tuner."""
+    text = ["## Tuning loop"]
+    text.append("The tuner sets the trim code on chip from a reference clock. A master integrator (one pb_gm on the "
+                "filter's own bias cell, into a pb_capbank2 on the trial code) integrates a fraction V_i of a "
+                "resistor string for T = 100 ns, chopped at T / 2, and a clocked comparator holds its output V_o "
+                "against alpha V_i from the same string. A 5-bit SAR (pb_tune_ctrl) keeps each bit whose V_o "
+                "is above the threshold, so the loop sets G / C_m = alpha / (2 T) and the filter's cutoff with it, "
+                "whatever the supply or the string's resistance. The loop's code goes to the filter's t0 to t4 "
+                "only when a run ends.")
+    text.append(table(["Pin", "Direction", "Description"], [
+        ["clk", "in", "Reference clock, 20, 40 or 80 MHz, 1.8 V CMOS. It can stop once done is high"],
+        ["rst_n", "in", "Asynchronous reset, active low. Held low from the start of the supply ramp until at least "
+                        "0.5 us after its end; code is 31 while it is low and 13 on release"],
+        ["start", "in", "A rising edge starts a run. Ignored while busy"],
+        ["auto", "in", "High: the filter takes the loop's code, and a run starts by itself on the release of "
+                       "rst_n. Low: the filter takes code_in and the loop is idle"],
+        ["ref_sel[1:0]", "in", "N = 2, 4 or 8 reference cycles for T, for a 20, 40 or 80 MHz clock"],
+        ["code_in[4:0]", "in", "Manual code"],
+        ["code[4:0]", "out", "To the filter's t0 to t4"],
+        ["busy, done", "out", "busy while a run is on; done from the end of a run until the next start"],
+    ]))
+    text.append("At power-up the receiver holds rst_n low through the supply ramp and for 0.5 us after it, which "
+                "keeps every bank switch on. With auto high the loop runs once on release and done rises "
+                "5 (N + 3) reference cycles later; the filter passes signal at code 13 in the meantime and at the "
+                "loop's code after it. A rising edge on start runs the loop again, for example after the die has "
+                "warmed up. With auto low the filter follows code_in at once, and the reference clock is not "
+                "needed. Every node of the tuner has a defined level from reset on: the code register, the SAR "
+                "and every phase output are reset by rst_n, and the master's capacitors are shorted while idle.")
+    text.append(table(["Reference", "N", "Run (cycles)", "Run (ns)"], [
+        [f"{clock} MHz", n, 5 * (n + 3), number_text(5 * (n + 3) * 1e3 / clock)] for n, clock in REFERENCES]))
+    text.append(f"The loop bench measured {number_text(tuner['run_ns'])} ns from busy to done at 80 MHz; the "
+                "20 and 40 MHz rows follow from the cycle count and were not simulated.")
+
+    text.append("### Cutoff set by the loop")
+    text.append("Each entry is the cutoff of a copy of the filter at the code that the loop left, with the loop run "
+                "at that corner's process and supply and at the temperature shown. The cutoff window is 9.5 to "
+                "10.5 MHz.")
+    rows = []
+    for corner in CORNERS:
+        rows.append([corner] + [f"{tuner['loop'][(corner, temp)]['fc']:.2f} MHz (code "
+                                f"{tuner['loop'][(corner, temp)]['code']})" for temp in TEMPERATURES])
+    text.append(table(["Corner"] + [f"{temp} C" for temp in TEMPERATURES], rows))
+    spread = tuner["samples"]
+    text.append(f"In {LOOP_SAMPLES} mismatch samples at tt and 27 C, the bias cell, the master, the comparator and "
+                f"the filter each drawn independently, the cutoff lay between {spread['min']:.2f} and "
+                f"{spread['max']:.2f} MHz (mean {spread['mean']:.2f}, sigma {spread['sigma']:.3f} MHz, codes "
+                f"{', '.join(map(str, tuner['sample_codes']))}).")
+    text.append(table(["Whole circuit from power-up"] + list(CORNERS), [
+        ["Code that the loop set"] + [str(tuner["corners"][corner]["auto_code"]) for corner in CORNERS],
+        ["Largest departure of the 1, 10 and 30 MHz tones from Butterworth (dB, at most 1.5)"]
+        + [f"{tuner['corners'][corner]['mask']:.2f}" for corner in CORNERS]]))
+    text.append(f"![loop run]({pathlib.Path(os.path.relpath(plot, path.parent)).as_posix()})")
+
+    text.append("### Error budget")
+    text.append("Each line of the plan's budget, with what was measured for it. Lines without a run of their own are "
+                "inside the mismatch spread and the corner runs above.")
+    offset = tuner["offset"]
+    offset_3sigma = max(abs(offset["mean"] - 3 * offset["sigma"]), abs(offset["mean"] + 3 * offset["sigma"]))
+    half_steps = [corner["step_pct"] / 2 for corner in corners]
+    flats = [tuner["corners"][corner]["flat"] for corner in CORNERS]
+    departures = [100 * abs(entry["fc"] / 10 - 1) for entry in tuner["loop"].values()]
+    sample_departure = 100 * max(abs(spread["min"] / 10 - 1), abs(spread["max"] / 10 - 1))
+    measured = [
+        f"{max(half_steps):.2f}% (half the largest trim step of the filter run)",
+        "not run on its own",
+        f"{offset_3sigma:.2f} mV, {100 * offset_3sigma / tuner['threshold_mv']:.2f}% of alpha V_i = "
+        f"{tuner['threshold_mv']:.0f} mV ({LOOP_SAMPLES} samples of the comparator alone)",
+        "not run on its own",
+        f"{max(flats):.2f}% (flatness of fc(k) / V_o(k), which holds this line and the next)",
+        "in the line above",
+    ]
+    rows = [[line, f"+/-{limit}%", found] for (line, limit), found in zip(BUDGET, measured)]
+    rows.append(["Sum", "4.9% worst case, 2.1% root sum square",
+                 f"{max(departures):.2f}% worst over corners and temperatures, {sample_departure:.2f}% worst over "
+                 f"the samples, {100 * 3 * spread['sigma'] / 10:.2f}% at 3 sigma"])
+    text.append(table(["Line", "Plan", "Measured"], rows))
+    text.append("The flatness row ran at each corner's own temperature. Its tilt changes sign between ss_cold "
+                "(rising with the code) and ff_hot (falling), so no fixed count of the master's bank flattens both, "
+                "and a small-signal C_m, which leaves out the charge that the chop moves off the master's own "
+                "outputs, is not flat either.")
+
+    text.append("### Master, comparator and controller")
+    text.append(table(["Figure"] + list(CORNERS), [
+        ["Flatness of fc(k) / V_o(k) over the codes, largest departure (%)"]
+        + [f"{tuner['corners'][corner]['flat']:.2f}" for corner in CORNERS],
+        ["Master's smallest saturation margin at the end of a trial at code 0 (mV)"]
+        + [f"{tuner['corners'][corner]['headroom']:.1f}" for corner in CORNERS],
+        ["Phase margin of the string amplifier (deg)"]
+        + [f"{tuner['corners'][corner]['pm_amp']:.1f}" for corner in CORNERS],
+        ["Phase margin of the master's common-mode loop (deg)"]
+        + [f"{tuner['corners'][corner]['pm_master']:.1f}" for corner in CORNERS],
+        ["Comparator delay at 1 mV overdrive (ns)"] + [f"{tuner['corners'][corner]['delay']:.2f}" for corner in CORNERS],
+        ["Comparator's kick on the capacitors after a decision (uV)"]
+        + [f"{tuner['corners'][corner]['kick']:.0f}" for corner in CORNERS],
+    ]))
+    flow = tuner["flow"]
+    text.append(f"The comparator's offset over {LOOP_SAMPLES} samples at tt has mean {offset['mean']:.2f} mV and "
+                f"sigma {offset['sigma']:.2f} mV. The controller's self-checking bench found "
+                f"{tuner['logic']['failures']} failures and the reset test {tuner['logic']['x_outputs']} unknown "
+                f"outputs. Through the kit's OpenROAD flow (sky130hd, 80 MHz, slow and fast corners with a 5% "
+                f"derate) it takes {flow['area_um2']:.0f} um2 with {int(flow['violations'])} violations, "
+                f"{flow['setup_slack_ns']:.2f} ns of setup slack and {flow['hold_slack_ns']:.3f} ns of hold slack.")
+    text.append(caption("Tuner's schematic cells with pb_gm, pb_bias and the banks extracted", run_name))
+    return text
+
+
 # main
 
 def arguments(argv):
@@ -1087,6 +1281,8 @@ def arguments(argv):
     parser.add_argument("--run", action="append", required=True,
                         help="sign-off run folder, such as build/signoff/lpf; give it again to merge single-bench runs")
     parser.add_argument("--name", required=True, help="name of the run, printed beside every figure")
+    parser.add_argument("--tune-run", required=True,
+                        help=f"sign-off run folder of {TUNE_CONFIG}, such as build/signoff/tune")
     parser.add_argument("--doc", default=str(DOC), help="markdown to write; the plots go in the folder of its name")
     parser.add_argument("--work", default=str(WORK), help="folder for the model's ngspice runs")
     parser.add_argument("--large-signal",
@@ -1132,7 +1328,11 @@ def main(argv=None):
             "hd3_amplitude": plot_hd3(corners, source, name, plots_folder / "hd3_amplitude.png", "amplitude"),
             "hd3_frequency": plot_hd3(corners, source, name, plots_folder / "hd3_frequency.png", "frequency"),
         }
-        write_markdown(doc, corners, conditions, rows, name, cells, reports, len(runs.folders), plots, large)
+        tuner = read_tuner(Runs([args.tune_run]))
+        plots["loop_run"] = plot_loop_run(tuner, name, plots_folder / "loop_run.png")
+        tuner_lines = tuner_markdown(tuner, corners, name, plots["loop_run"], doc)
+        write_markdown(doc, corners, conditions, rows, name, cells, reports, len(runs.folders), plots, large,
+                       tuner_lines)
         for corner in corners:
             write_model_corner(corner, name)
     except (DatasheetError, meas.MeasureError) as error:

@@ -516,7 +516,8 @@ def test_datasheet_without_its_large_signal_run_fails(tmp_path, monkeypatch, cap
     monkeypatch.setattr(datasheet, "read_benches", lambda runs, name, conditions, rows: {"name": name, "code": 13})
     monkeypatch.setattr(datasheet.Runs, "cells", lambda self: {"pb_gm": "extracted"})
     doc = tmp_path / "datasheet.md"
-    argv = ["--run", str(run), "--name", "test", "--doc", str(doc), "--large-signal", str(tmp_path / "missing")]
+    argv = ["--run", str(run), "--tune-run", str(tmp_path / "tune"), "--name", "test", "--doc", str(doc),
+            "--large-signal", str(tmp_path / "missing")]
     assert datasheet.main(argv) == 1
     assert "no run folder" in capsys.readouterr().err
     assert not doc.exists()
@@ -577,7 +578,7 @@ def test_model_run_needs_the_corner_params(libraries, tmp_path):
 
 @pytest.mark.parametrize("name", [None, "", "  "])
 def test_run_name_is_required(tmp_path, capsys, name):
-    argv = ["--run", str(tmp_path), "--doc", str(tmp_path / "datasheet.md")]
+    argv = ["--run", str(tmp_path), "--tune-run", str(tmp_path), "--doc", str(tmp_path / "datasheet.md")]
     if name is not None:
         argv += ["--name", name]
     with pytest.raises(SystemExit) as stop:
@@ -649,3 +650,83 @@ def test_code_load_without_the_pins_low_case_fails(tmp_path):
     log.write_text(log.read_text().replace("low_out_code31_mv = -331.8\n", ""))
     with pytest.raises(DatasheetError, match="prints no low_out_code31_mv"):
         read(run)
+
+
+# the tuner's run
+
+def write_tune_run(folder, offsets=None):
+    spec = folder / "spec"
+    spec.mkdir(parents=True)
+    write_values(spec / "values.csv", [("loop_tt", "tt", 9.9, "MHz")])
+
+    def log(bench, where, name, text):
+        path = spec / bench / where
+        path.mkdir(parents=True, exist_ok=True)
+        (path / name).write_text(text)
+        return path
+
+    for corner_index, corner in enumerate(datasheet.CORNERS):
+        for temp_index, temp in enumerate(datasheet.TEMPERATURES):
+            log("loop", f"{corner}_temp_{temp}", "command.log",
+                f"fc_mhz = {9.6 + 0.1 * corner_index + 0.01 * temp_index}\ncode = {10 + corner_index}\n"
+                "run_ns = 687.5\nmid_mv = 0.01\n")
+        log("auto", corner, "command.log", f"mask_db = {0.5 + corner_index}\ncode = {7 + corner_index}\n")
+        log("cmpoffset", corner, "post.log", f"offset_mv = 0.1\ndelay_ns = {6 + corner_index}\nkick_uv = 800\n")
+        log("tunestab", corner, "post.log", "pm_deg = 60\npm_amp_deg = 60\npm_master_deg = 80\n")
+        log("flatness", corner, "command.log", f"flat_pct = {0.2 + corner_index}\nspread_pct = 0.5\n")
+        log("tunehead", corner, "post.log", "margin_min_mv = 63\n")
+    offsets = offsets if offsets is not None else [0.5 * (-1) ** index for index in range(30)]
+    for index in range(1, 31):
+        log("loop", f"tt_sample_{index}", "command.log", f"fc_mhz = {9.7 + 0.01 * index}\ncode = {12 + index % 3}\n")
+        log("cmpoffset", f"tt_sample_{index}", "post.log", f"offset_mv = {offsets[index - 1]}\n")
+    time = np.linspace(0, 1e-6, 101)
+    strobe = np.where((time > 0.5e-6) & (time < 0.55e-6), 1.8, 0.0)
+    threshold = np.where(time > 0.2e-6, 0.22, 0.1)
+    benchdata.write_wrdata(spec / "loop" / "tt_temp_27" / "loop_tran.dat", "time", time,
+                           {"vo": 0.3 * time / 1e-6, "vt": threshold, "strobe": strobe, "dec": 0 * time})
+    log("flow", "tt", "command.log", "violations = 0\nsetup_slack_ns = 5.1\nhold_slack_ns = 0.08\narea_um2 = 2320\n")
+    log("logic", "tt", "command.log", "failures = 0\nx_outputs = 0\n")
+    return folder
+
+
+def test_tuner_figures_and_text(tmp_path):
+    tuner = datasheet.read_tuner(datasheet.Runs([write_tune_run(tmp_path / "tune")]))
+    assert tuner["loop"][("ss_cold", 85)] == {"fc": pytest.approx(9.72), "code": 11}
+    assert tuner["corners"]["ff_hot"]["mask"] == pytest.approx(2.5)
+    assert tuner["samples"]["min"] == pytest.approx(9.71) and tuner["samples"]["max"] == pytest.approx(10.0)
+    assert tuner["sample_codes"] == [12, 13, 14]
+    assert tuner["offset"]["mean"] == pytest.approx(0) and tuner["offset"]["sigma"] == pytest.approx(0.5085, rel=1e-3)
+    assert tuner["threshold_mv"] == pytest.approx(220)
+    assert tuner["run_ns"] == 687.5
+
+    corners = [{"name": name, "step_pct": step} for name, step in zip(datasheet.CORNERS, (2.2, 2.0, 2.1))]
+    plot = datasheet.plot_loop_run(tuner, "test", tmp_path / "loop_run.png")
+    text = "\n\n".join(datasheet.tuner_markdown(tuner, corners, "test", plot, tmp_path / "datasheet.md"))
+    assert "| ss_cold | 9.70 MHz (code 11) | 9.71 MHz (code 11) | 9.72 MHz (code 11) |" in text
+    assert "| 80 MHz | 8 | 55 | 687.5 |" in text and "| 20 MHz | 2 | 25 | 1250 |" in text
+    assert "1.10% (half the largest trim step" in text
+    # 3 sigma of +/-0.5 mV samples about a zero mean, against a 220 mV threshold
+    assert "1.53 mV, 0.69% of alpha V_i = 220 mV" in text
+    assert "2.20% (flatness" in text
+    assert "| Sum | 4.9% worst case, 2.1% root sum square | 4.00% worst over corners and temperatures, 2.90% worst" in text
+
+
+def test_tuner_offset_worst_side_in_both_orders(tmp_path):
+    high = datasheet.read_tuner(datasheet.Runs([write_tune_run(tmp_path / "a", [1.0] * 15 + [0.0] * 15)]))
+    low = datasheet.read_tuner(datasheet.Runs([write_tune_run(tmp_path / "b", [0.0] * 15 + [-1.0] * 15)]))
+    corners = [{"name": name, "step_pct": 2.0} for name in datasheet.CORNERS]
+    texts = ["\n".join(datasheet.tuner_markdown(tuner, corners, "t", tmp_path / "p.png", tmp_path / "d.md"))
+             for tuner in (high, low)]
+    # mean 0.5 and sigma 0.5085: 2.03 mV on the side away from zero, whichever side that is
+    assert "2.03 mV" in texts[0] and "2.03 mV" in texts[1]
+
+
+def test_tuner_missing_bench_fails(tmp_path):
+    folder = write_tune_run(tmp_path / "tune")
+    shutil.rmtree(folder / "spec" / "flatness" / "ff_hot")
+    with pytest.raises(DatasheetError, match="flatness/ff_hot"):
+        datasheet.read_tuner(datasheet.Runs([folder]))
+    folder = write_tune_run(tmp_path / "tune2")
+    (folder / "spec" / "auto" / "tt" / "command.log").write_text("mask_db = x\ncode = 13\n")
+    with pytest.raises(DatasheetError):
+        datasheet.read_tuner(datasheet.Runs([folder]))

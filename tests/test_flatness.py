@@ -2,7 +2,6 @@
 
 import importlib.util
 import pathlib
-import sys
 
 import numpy as np
 import pytest
@@ -10,7 +9,6 @@ import pytest
 import benchdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches" / "loop"))
 spec = importlib.util.spec_from_file_location("flatness", ROOT / "benches" / "loop" / "flatness.py")
 flatness = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flatness)

@@ -7,12 +7,16 @@ conductance over T and the comparator's inputs count in C_m. A small-signal C_m 
 two out, which at tt amount to about 0.7 pF.
 """
 
+import importlib.util
 import pathlib
 import re
 
 import numpy as np
 
-import run as loop
+# the loop bench's deck writer and runner, under a name of its own beside the model bench's run.py
+_spec = importlib.util.spec_from_file_location("loop_run", pathlib.Path(__file__).with_name("run.py"))
+loop = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop)
 
 meas = loop.meas
 MeasureError = loop.MeasureError
