@@ -45,16 +45,16 @@ RUN_ORDER = ["trim", "hd3", "function", "tune", "reach", "startup", "headroom", 
 
 FILTER_INTRO = ("Here each block's shortest bench, and the trim and reach benches for the banks, runs once, outside "
                 "CI, at slow and cold and at the crossings that the specification's ranges also allow.")
-TUNER_INTRO = ("Here the tuner's loop bench, at -40, 27 and 85 C, and the headroom bench of its master at the end of "
-               "a trial at code 0 run once, outside CI, at slow and cold and at the crossings that the "
-               "specification's ranges also allow.")
+TUNER_INTRO = ("Here the tuner's loop bench, at -40, 27 and 85 C and with no mismatch samples, and the headroom "
+               "bench of its master at the end of a trial at code 0 run once, outside CI, at slow and cold and at "
+               "the crossings that the specification's ranges also allow.")
 
 # each set: its configuration, benches with their extra arguments, their run order, the document, the
 # sign-off configuration whose layout keys say what is extracted, and the document's opening
 SETS = {
     "filter": {"config": CONFIG, "benches": BENCHES, "order": RUN_ORDER, "doc": DOC,
                "drawn": LPF_CONFIG, "title": "# Crossings", "intro": FILTER_INTRO},
-    "tuner": {"config": "benches/crossings_tuner.toml", "benches": {"loop": [], "tunehead": []},
+    "tuner": {"config": "benches/crossings_tuner.toml", "benches": {"loop": ["--samples", "0"], "tunehead": []},
               "order": ["loop", "tunehead"],
               "doc": "doc/crossings_tuner.md", "drawn": "signoff/tune.toml", "title": "# Crossings of the tuner",
               "intro": TUNER_INTRO},
@@ -92,6 +92,17 @@ def row_names(tables):
             bench = spec["figure"].split(".")[0]
             rows.setdefault(bench, {})[spec["name"]] = spec.get("about", spec["name"])
     return rows
+
+
+def without_samples(rows, tables, chosen):
+    """The rows less those of mismatch samples, for each bench that runs with --samples 0."""
+    sampled = {spec["name"] for table in tables for spec in table.get("spec", []) if spec.get("samples")}
+    kept = {}
+    for bench, names in rows.items():
+        arguments = chosen["benches"].get(bench, [])
+        none = any(first == "--samples" and second == "0" for first, second in zip(arguments, arguments[1:]))
+        kept[bench] = {name: about for name, about in names.items() if not (none and name in sampled)}
+    return kept
 
 
 def drawn_leaves(path=LPF_CONFIG, root=ROOT):
@@ -315,7 +326,8 @@ def revision_text():
 
 
 def run_set(chosen, arguments, command, revision):
-    rows = row_names(load_config(chosen["config"]))
+    tables = load_config(chosen["config"])
+    rows = without_samples(row_names(tables), tables, chosen)
     benches = [bench for bench in chosen["order"] if not arguments.bench or bench in arguments.bench]
     jobs = [(crossing, bench) for bench in benches for crossing in arguments.crossing or CROSSINGS]
 

@@ -236,17 +236,21 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
        about 18 mV at ff, 85 C.
      - serious
      - A unity-gain amplifier holds the string's midpoint at vcm.
-     - The headroom replica bench on the tuner at the crossings.
-     - no, not run (signoff/pending)
+     - Row master_headroom at every corner (bench tunehead in signoff/tune.toml): replicas of the
+       master's devices read at the end of a trial at code 0, the largest V_o. The same bench and
+       the loop bench at the crossings, ff at 1.71 V and 85 C among them (make crossings,
+       doc/crossings_tuner.md).
+     - yes
    * - R25
      - fc C2 falls 1.8% from code 0 to code 31, so a master copying C2 aims 1.0% high at code 0
        and 0.8% low at code 31.
      - moderate
      - The master's fixed part is sized from the filter's own fc(k), so fc(k) C_m(k) is flat.
-     - Row loop at -40, 27 and 85 C at every corner. The fixed count was set from the transistor
-       filter's 32-code table and a master run at tt (fc(k) C_m(k) within 0.22% over the codes);
-       a bench that prints the flatness at every corner is not built (signoff/pending).
-     - yes for the loop rows, no for the flatness bench
+     - Row loop at -40, 27 and 85 C at every corner. Row master_flatness at every corner (bench
+       flatness): the filter's fc(k) and the master's output after one trial at every code, so
+       fc(k) / V_o(k) carries C_m with the chop's charge and the master's own departures. The row
+       holds the budget's C_m line and the master's departures together, 1.5%.
+     - yes
    * - R26
      - A reset code of 16 puts the cutoff outside the window at every corner, and a reset in
        mid-run moved the code of a filter that passes signal.

@@ -525,3 +525,9 @@ values in both. It checks that on the master's reference level (ibt), which diff
 between samples. Running the whole filter through the loop's transient cost 6 minutes a run, so
 the loop deck carries the bias cell with copies of the cells' reference diodes, and the cutoff
 deck adds the filter's cells.
+
+String edit dropped its lower leg
+---------------------------------
+An edit of pb_tune_string removed the outer leg from the lower tap to vss, so the string hung from
+vdd alone and the amplifier could not hold the midpoint. The tunestab bench caught it before any
+committed run: the amplifier's loop gain stayed below 1 at every frequency. The leg was restored.

@@ -138,3 +138,14 @@ def test_every_set_names_benches_of_its_configuration():
         assert sorted(chosen["order"]) == sorted(chosen["benches"])
         assert set(chosen["benches"]) <= benches
         assert set(chosen["benches"]) <= set(crossings.row_names(tables))
+
+
+def test_sampled_rows_left_out_with_no_samples():
+    tables = [{"spec": [{"name": "loop", "figure": "loop.fc_mhz"},
+                        {"name": "loop_mismatch", "figure": "loop.fc_mhz", "samples": 30},
+                        {"name": "head", "figure": "tunehead.margin_min_mv", "samples": 30}]}]
+    rows = crossings.row_names(tables)
+    chosen = {"benches": {"loop": ["--samples", "0"], "tunehead": []}}
+    kept = crossings.without_samples(rows, tables, chosen)
+    assert sorted(kept["loop"]) == ["loop"]
+    assert sorted(kept["tunehead"]) == ["head"]
