@@ -43,6 +43,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* straight to gmin stepping, which every operating point of the filter needs
+option noopiter
+
 * code 0 is the highest cutoff the trim can reach, code 31 the lowest
 let supply = @vdd[dc]
 foreach code 00 31

@@ -46,6 +46,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* straight to gmin stepping, which every operating point of the filter needs
+option noopiter
+
 * codes set with alter on the trim sources, which needs no reset
 * 100 points a decade suffice, because the cutoff is read from a parabola through the points
 * around the -3 dB crossing.

@@ -12,6 +12,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Every operating point of the filter fails the direct Newton attempt and is found by gmin
+* stepping, which starts again from zero. noopiter goes straight to gmin stepping, so each
+* analysis skips 100 wasted iterations and finds the same solution.
+option noopiter
+
 * run conditions
 save temp_probe vdd_probe
 op
