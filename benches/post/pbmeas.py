@@ -367,8 +367,6 @@ def loop_margin(freq, loop):
     return fu, 180 + float(phase_fu), False
 
 
-# Start-up
-
 def loop_margins(path, cases):
     """Phase margin and unity-gain frequency of each loop in a wrdata file, and the worst margin.
 
@@ -388,6 +386,8 @@ def loop_margins(path, cases):
 
     return {"pm_deg": min(margins.values()), **margins, **unity}
 
+
+# Start-up
 
 def ramp_end():
     """End of the run's supply ramp in seconds, from signoff's SIGNOFF_RAMP."""
