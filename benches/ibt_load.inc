@@ -1,4 +1,5 @@
-* load on the bias cell's fifth output (ibt) where no tuner is in the testbench
+* load on the bias cell's fifth output (ibt) where no tuner is in the testbench, and on the four
+* filter outputs where the tuner's benches leave the filter's cells out
 
 * a copy of pb_gm's reference diode xmb0, so the bias cell sees the master cell's load
 .subckt ibt_load ibt vss

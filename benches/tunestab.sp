@@ -1,6 +1,7 @@
 pleatbiquad tuner loops: the string amplifier and the master's common mode, each broken in its own copy
 
 .include $ROOT/cells/pb_tune_analog.spice
+.include $ROOT/benches/ibt_load.inc
 
 * Both copies hold the zero phase at code 0, the master's lightest load, since while integrating
 * the open-circuit capacitors leave no operating point. Copy a has the amplifier's feedback
@@ -13,15 +14,15 @@ vhigh high 0 {vdd}
 
 * each copy's own bias cell, the four filter outputs into copies of a cell's reference diode
 xbiasa ib1a ib2a ib3a ib4a ibta vdd 0 pb_bias
-xla1 ib1a ib1a 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xla2 ib2a ib2a 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xla3 ib3a ib3a 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xla4 ib4a ib4a 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xla1 ib1a 0 ibt_load
+xla2 ib2a 0 ibt_load
+xla3 ib3a 0 ibt_load
+xla4 ib4a 0 ibt_load
 xbiasb ib1b ib2b ib3b ib4b ibtb vdd 0 pb_bias
-xlb1 ib1b ib1b 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xlb2 ib2b ib2b 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xlb3 ib3b ib3b 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xlb4 ib4b ib4b 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+xlb1 ib1b 0 ibt_load
+xlb2 ib2b 0 ibt_load
+xlb3 ib3b 0 ibt_load
+xlb4 ib4b 0 ibt_load
 
 * copy a: amplifier loop broken
 xa vcm ibta high low low low low low low low low deca mida fba opa ona opa ona vdd 0 pb_tune_open

@@ -3,10 +3,11 @@
 * out, because the cutoff deck measures them, and copies of their reference diodes load the bias.
 .param ramp=100n release=600n period=12.5n refsel=2
 
-xload1 ib1 ib1 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xload2 ib2 ib2 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xload3 ib3 ib3 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
-xload4 ib4 ib4 0 0 sky130_fd_pr__nfet_01v8 w=4.8 l=1 nf=2 ad=0.7 as=0.7 pd=5.4 ps=5.4
+.include $ROOT/benches/ibt_load.inc
+xload1 ib1 0 ibt_load
+xload2 ib2 0 ibt_load
+xload3 ib3 0 ibt_load
+xload4 ib4 0 ibt_load
 
 .control
 set num_threads=1
