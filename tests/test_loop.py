@@ -19,7 +19,6 @@ LOG = """Circuit: pleatbiquad loop bench: loop
 busy_rise           =  6.334210e-07
 code = 1.2000000000e+01
 run_ns = 6.8750000000e+02
-mid_end_mv = -3.2e-02
 ibt_end_mv = 7.6262677223e+02
 """
 

@@ -11,7 +11,7 @@ xload4 ib4 0 ibt_load
 
 .control
 set num_threads=1
-save t0 t1 t2 t3 t4 busy done ibt xtune.mid vcm strobe dec xtune.xopen.cp xtune.xopen.cn xtune.xopen.vap xtune.xopen.van
+save t0 t1 t2 t3 t4 busy done ibt strobe dec xtune.xopen.cp xtune.xopen.cn xtune.xopen.vap xtune.xopen.van
 tran 0.5n 1.4u uic
 
 meas tran busy_rise when v(busy) = 0.9 rise = 1
@@ -23,9 +23,8 @@ let code = 0
 foreach pin 0 1 2 3 4
   let code = code + (v(t{$pin})[last] gt 0.5 * vdd_end) * 2^$pin
 end
-let mid_end_mv = (v(xtune.mid)[last] - v(vcm)[last]) * 1e3
 let ibt_end_mv = v(ibt)[last] * 1e3
-print code run_ns mid_end_mv ibt_end_mv
+print code run_ns ibt_end_mv
 
 * the master's output against the threshold through the run, for the datasheet
 set wr_singlescale

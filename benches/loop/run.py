@@ -136,7 +136,7 @@ def measure():
         raise MeasureError(f"unknown argument {' '.join(sys.argv[1:])}, only auto")
     loop = ngspice(run, write_deck(run, "loop", header, netlist,
                                    ["circuit.inc", "logic.inc", "loop.sp"], roots))
-    result = figures(loop, ["code", "run_ns", "mid_end_mv", "ibt_end_mv"], "loop.sp")
+    result = figures(loop, ["code", "run_ns", "ibt_end_mv"], "loop.sp")
     code = decode(result["code"])
 
     bits = " ".join(f"bit{pin}={(code >> pin) & 1}" for pin in range(5))
