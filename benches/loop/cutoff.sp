@@ -23,12 +23,16 @@ vbs b_strobe 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-op
-let mid_op_mv = (v(xtune.mid) - v(vcm)) * 1e3
-let ibt_op_mv = v(ibt) * 1e3
-print mid_op_mv ibt_op_mv
-save outp outn sigp sign
+
+* keepopinfo keeps the AC analysis' own operating point as plot op1, which saves solving it twice
+option keepopinfo
+save outp outn sigp sign xtune.mid vcm ibt
 ac dec 100 1meg 100meg
 let h = (v(outp)-v(outn))/(v(sigp)-v(sign))
 wrdata loop_ac.dat h
+
+setplot op1
+let mid_op_mv = (v(xtune.mid) - v(vcm)) * 1e3
+let ibt_op_mv = v(ibt) * 1e3
+print mid_op_mv ibt_op_mv
 .endc
