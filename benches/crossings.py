@@ -53,11 +53,12 @@ TUNER_INTRO = ("Here the tuner's loop bench, at -40, 27 and 85 C and with no mis
 # sign-off configuration whose layout keys say what is extracted, and the document's opening
 SETS = {
     "filter": {"config": CONFIG, "benches": BENCHES, "order": RUN_ORDER, "doc": DOC,
-               "drawn": LPF_CONFIG, "title": "# Crossings", "intro": FILTER_INTRO},
+               "drawn": LPF_CONFIG, "title": "# Crossings", "intro": FILTER_INTRO,
+               "runs": ", startup at the 100 ns ramp only"},
     "tuner": {"config": "benches/crossings_tuner.toml", "benches": {"loop": ["--samples", "0"], "tunehead": []},
               "order": ["loop", "tunehead"],
               "doc": "doc/crossings_tuner.md", "drawn": "signoff/tune.toml", "title": "# Crossings of the tuner",
-              "intro": TUNER_INTRO},
+              "intro": TUNER_INTRO, "runs": ""},
 }
 
 PRINTED = re.compile(r"(\w+) (\S+(?: \S+=\S+)*): (\w+=\S+(?:, \w+=\S+)*)")
@@ -275,7 +276,7 @@ def write_doc(runs, command, drawn, revision, path, chosen=SETS["filter"]):
         "is written down, misses and failed runs too.",
         "",
         f"Run: `{command}`, {date}, revision {revision}. {netlist_text(drawn, chosen['drawn'])} Each bench ran on its own "
-        "with `signoff sim` at one core, startup at the 100 ns ramp only. A row's result is signoff's own "
+        f"with `signoff sim` at one core{chosen['runs']}. A row's result is signoff's own "
         "verdict on its worst figure.",
     ]
     missed = [f"{row['name']} at {run['crossing']}" + (" (stretch)" if "stretch" in row["status"] else "")
