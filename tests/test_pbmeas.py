@@ -464,3 +464,34 @@ def test_code_cutoffs_name_the_failing_code(tmp_path):
     benchdata.write_wrdata(paths[1], "frequency", freq, {"h": np.ones(len(freq))})
     with pytest.raises(meas.MeasureError, match="code 1: no -3 dB point"):
         meas.code_cutoffs(paths)
+
+
+# ngspice runner
+
+def write_deck(folder, body):
+    deck = folder / "deck.sp"
+    deck.write_text(f"runner test\nv1 a 0 1\nr1 a 0 1k\n.control\n{body}\n.endc\n.end\n")
+    return deck
+
+
+def test_ngspice_returns_the_log(tmp_path):
+    text = meas.ngspice(tmp_path, write_deck(tmp_path, "op\nprint v(a)"))
+    assert "v(a) = 1.000000e+00" in text
+    assert (tmp_path / "deck.log").read_text() == text
+
+
+def test_ngspice_fails_on_an_error_line(tmp_path):
+    with pytest.raises(meas.MeasureError, match="deck.sp: Error"):
+        meas.ngspice(tmp_path, write_deck(tmp_path, "op\nlet y = nosuch(1)"))
+
+
+def test_ngspice_fails_on_the_callers_texts(tmp_path):
+    deck = write_deck(tmp_path, "op\necho Message: from a code model")
+    assert "Message: from a code model" in meas.ngspice(tmp_path, deck)
+    with pytest.raises(meas.MeasureError, match="Message: from a code model"):
+        meas.ngspice(tmp_path, deck, ("message:",))
+
+
+def test_ngspice_fails_on_a_missing_deck(tmp_path):
+    with pytest.raises(meas.MeasureError, match="ngspice exits with"):
+        meas.ngspice(tmp_path, tmp_path / "none.sp")

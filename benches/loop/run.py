@@ -73,19 +73,12 @@ def write_deck(run, name, header, netlist, parts, substitutions):
     return path
 
 
+# XSPICE messages that ngspice prints without failing: a code model's complaint, and Icarus started twice
+XSPICE_FAILURES = ("message:", "can not be reused")
+
+
 def ngspice(run, deck):
-    log = run / f"{deck.stem}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exits with {done.returncode} on {deck.name}, see {log.name}")
-    for line in text.splitlines():
-        lowered = line.strip().lower()
-        if lowered.startswith(("error", "fatal")) or "message:" in lowered or "can not be reused" in lowered:
-            raise MeasureError(f"{deck.name}: {line.strip()}")
-    return text
+    return meas.ngspice(run, deck, XSPICE_FAILURES)
 
 
 def figures(text, names, deck):

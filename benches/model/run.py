@@ -47,18 +47,6 @@ def write_deck(run, name, header, netlist, substitutions):
     return path
 
 
-def ngspice(run, deck):
-    log = run / f"{deck.stem}.log"
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=handle,
-                              stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exits with {done.returncode} on {deck.name}, see {log.name}")
-    for line in log.read_text(errors="replace").splitlines():
-        if line.lower().startswith(("error", "fatal")):
-            raise MeasureError(f"{deck.name}: {line.strip()}")
-
-
 def cutoffs(run, prefix):
     try:
         return meas.code_cutoffs([run / f"{prefix}_{code:02d}.dat" for code in CODES])
@@ -114,12 +102,12 @@ def write_params(run, values):
 
 def transistor_filter(run, header, netlist):
     deck = write_deck(run, "lpf", header, netlist, {"$ROOT": str(ROOT)})
-    ngspice(run, deck)
+    meas.ngspice(run, deck)
 
 
 def block_runs(run, header, netlist):
     for name in ("gm", "bank"):
-        ngspice(run, write_deck(run, name, header, netlist, {}))
+        meas.ngspice(run, write_deck(run, name, header, netlist, {}))
 
 
 def build_models(run):
@@ -149,7 +137,7 @@ def measure():
     values = characterise(run)
     write_params(run, values)
     deck = write_deck(run, "lpf_va", header, None, {"$ROOT": str(ROOT), "$RUN": str(run)})
-    ngspice(run, deck)
+    meas.ngspice(run, deck)
 
     transistors = cutoffs(run, "lpf")
     model = cutoffs(run, "lpf_va")

@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -45,6 +46,29 @@ def run(measure):
         sys.exit(1)
     for name, value in figures.items():
         print(f"{name} = {plain(value)}")
+
+
+def ngspice(folder, deck, also=()):
+    """Runs a deck in batch mode in its folder and returns its log, which is kept beside it.
+
+    Fails on a non-zero exit, on a line that begins with error or fatal, and on a line holding any
+    of the lower-case texts in also.
+    """
+    log = folder / f"{deck.stem}.log"
+    try:
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                  stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise MeasureError("ngspice not found on PATH") from None
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise MeasureError(f"ngspice exits with {done.returncode} on {deck.name}, see {log.name}")
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if lowered.startswith(("error", "fatal")) or any(part in lowered for part in also):
+            raise MeasureError(f"{deck.name}: {line.strip()}")
+    return text
 
 
 # Readers
