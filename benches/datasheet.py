@@ -490,7 +490,7 @@ def run_model(corner, model_folder, code, points, work, osdi=OSDI):
     (work / ".spiceinit").write_text(model_bench.SPICEINIT)
     deck = work / "model.sp"
     deck.write_text(model_deck(corner, model_folder, code, points, osdi))
-    model_bench.ngspice(work, deck)
+    meas.ngspice(work, deck)
 
     freq, data = meas.read_wrdata(work / "response.dat", ["h"])
     tones = []
