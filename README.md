@@ -63,21 +63,22 @@ pins low through power-up and code 31 at the same time, which the row does not j
 | Departure from vcm in the 100 ns after a load (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Node 1 after code 0, pins high through power-up | -4.8 | -6.1 | -4.6 |
-| Output after code 0, pins high through power-up | -3.9 | -5.0 | -3.7 |
+| Output after code 0, pins high through power-up | -3.9 | -5.1 | -3.7 |
 | Node 1 after code 31, pins high through power-up | +2.2 | -1.8 | +3.2 |
 | Output after code 31, pins high through power-up | +2.2 | -1.6 | +3.2 |
 | Node 1 after code 31, pins low through power-up (not judged) | -355.7 | -357.9 | -353.3 |
 | Output after code 31, pins low through power-up (not judged) | -333.3 | -336.5 | -328.7 |
 
-The figures come from the CI run of commit aefb5d1 on the extracted cells (see Results). The
+The figures come from the sign-off run of commit 3f4bc7f on the extracted cells (see Results). The
 project row code_load holds the largest of the first four at every corner to 30 mV. In the runs
 made while the rule was chosen, each load's departure under the rule peaked within 2 ns and was
 back within 1 mV in 14 ns at every corner.
 
 ## Results
 
-Every filter figure below comes from the sign-off run of `signoff run signoff/lpf.toml` inside
-one CI run of commit aefb5d1 on a clean clone (2026-12-21), with the kit's models at each corner:
+Every filter figure below comes from `signoff run signoff/lpf.toml` on commit 3f4bc7f
+(2026-12-21, the tree of this section's benches with their CPU cuts), with the kit's models at each
+corner:
 tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
 85 C, low). That run ended SIGNOFF PASS. Every leaf is drawn and extracted by Magic with its wiring
 capacitance (no wire resistance): the four transconductors are the drawn pb_gm, and pb_bias,
@@ -99,17 +100,17 @@ frequency.
 | Cutoff at code 0, at -40 / 27 / 85 C (MHz) | at least 9.6 (project row) | 12.99 / 12.73 / 12.44 | 10.06 / 9.89 / 9.68 | 17.29 / 16.93 / 16.53 |
 | Cutoff at code 31, at -40 / 27 / 85 C (MHz) | at most 10.4 (project row) | 7.76 / 7.60 / 7.43 | 6.01 / 5.91 / 5.78 | 10.33 / 10.10 / 9.87 |
 | HD3, 2 MHz at 300 mVpp differential output (dBc) | at most -40 (stretch -46) | -50.2 | -45.2 | -53.7 |
-| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 16.4 | 17.1 | 15.7 |
+| Output offset, 3 sigma of 30 mismatch samples (mV) | within 30 | 16.9 | 17.5 | 16.3 |
 | Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 201 | 186 | 203 |
 | Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.900 | 0.898 | 0.901 |
 | Node 1 common mode with the same tone (V) | printed only | 0.900 | 0.897 | 0.901 |
-| Supply power (mW) | at most 6 | 4.80 | | |
+| Supply power, with the tuner's master reference ibt (mW) | at most 6 | 4.84 | | |
 | Common-mode loop phase margin, worst case (degrees) | at least 45 | 57.2 | 61.1 | 55.0 |
 | Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.29 / 0.00 | 0.39 / 0.00 | 0.22 / 0.00 |
 | Largest common-mode departure after the first code loads, pins high through power-up (mV) | at most 30 (project row) | 4.8 | 6.1 | 4.6 |
 | Passband peaking (dB) | stretch 0.3 | 0.005 | 0.009 | 0.002 |
 | Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
-| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 123.2 | 79.8 | 178.5 |
+| Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 118.9 | 75.9 | 173.6 |
 | Smallest Vds - Vdsat of the devices that must be saturated (mV) | at least 50 (project row) | 89.0 | 68.0 | 70.6 |
 | Model cutoff against the transistors, worst of the 32 codes (%) | within 3 | +0.150 | +0.153 | +0.176 |
 | Model cutoff against the transistors at the trimmed code (%) | printed only | +0.090 | +0.021 | +0.017 |
@@ -128,8 +129,9 @@ pb_bias's gm devices (xmn2) at ss_cold and by the CMFB tails at tt and ff_hot. S
 pb_bias are meant to run in triode (the cascode bias's triode devices, the start-up sense switch
 and the upper three devices of the start-up pull-up), and the headroom bench lists them apart.
 
-Each drawn cell has its own sign-off in the same CI run, `signoff run signoff/gm.toml`,
-`signoff/bias.toml` and `signoff/bank.toml`, and each ended SIGNOFF PASS: no DRC error in the
+Each drawn cell has its own sign-off, `signoff run signoff/gm.toml`, `signoff/bias.toml` and
+`signoff/bank.toml`, which the CI run of commit f46a97d on a clean clone ran, and each ended
+SIGNOFF PASS: no DRC error in the
 kit's KLayout deck or in Magic's full rules, an LVS match against the cell's subcircuit, the cell's
 own rows at every corner, and the planted faults of gm.toml and bias.toml caught. The figures below
 come from those runs, on the extracted cells.
@@ -137,7 +139,7 @@ come from those runs, on the extracted cells.
 | Figure of a drawn cell (extracted) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | pb_gm: phase of G at 10 MHz, reference from vdd through a kit poly resistor (degrees) | within 0.2 | 0.02 | -0.16 | 0.15 |
-| pb_bias: settled after a 100 ns / 100 us ramp, each output into a copy of a cell's reference diode (us) | at most 10 | 0.12 / 0.00 | 0.14 / 0.00 | 0.10 / 0.00 |
+| pb_bias: settled after a 100 ns / 100 us ramp, each output into a copy of a cell's reference diode (us) | at most 10 | 0.13 / 0.00 | 0.15 / 0.00 | 0.11 / 0.00 |
 | pb_bias: largest departure of an output's settled current from the operating point, either ramp (%) | within 2 | 0.0002 | 0.0001 | 0.0001 |
 | pb_capbank1: largest departure from the line through codes 0 and 31, worse side (step) | at most 0.25 | 0.105 | 0.092 | 0.116 |
 | pb_capbank1: C0 per side (pF) and step (fF), p side | | 12.53, 278.8 | 14.14, 314.2 | 11.04, 246.1 |
@@ -151,15 +153,13 @@ resolution.
 | Drawn cell | Area (um2) | Extracted wiring capacitance, sum over nets (fF) | Magic antenna violations |
 |---|---|---|---|
 | pb_gm | 9324 | 848 | 0 |
-| pb_bias | 4546 | 546 | 0 |
+| pb_bias | 5031 | 608 | 0 |
 | pb_capbank1 | 57429 | 4761 | 0 |
 | pb_capbank2 | 31134 | 2166 | 0 |
 
 The model rows compare the Verilog-A filter, with every value characterised at the same corner on
 the extracted cells, against the transistor filter at the same code, temperature and supply. HD3
-misses its stretch goal at ss_cold. signoff/pending, which CI prints, holds one row: the tuning
-loop, which is not built yet (its locked limits are already copied to signoff/tune.limits.toml).
-Each block's shortest bench, and the trim and reach benches for the banks' rows, was also run at
+misses its stretch goal at ss_cold. Each block's shortest bench, and the trim and reach benches for the banks' rows, was also run at
 the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the
 passives against the transistors) on the extracted cells, from the tree of commit 2ef4c61, whose
 circuits and benches are those of the CI run above. doc/crossings.md holds those figures. Every row
