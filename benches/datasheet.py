@@ -164,7 +164,8 @@ class Runs:
     """One whole sign-off run, or several single-bench runs merged, each with its own spec folder."""
 
     def __init__(self, folders):
-        self.folders = [pathlib.Path(folder) for folder in folders]
+        # absolute, because the model runs in a folder of its own and includes files from these
+        self.folders = [pathlib.Path(folder).resolve() for folder in folders]
         if not self.folders:
             raise DatasheetError("no run folder given")
         for folder in self.folders:
@@ -1194,8 +1195,10 @@ def tuner_markdown(tuner, corners, run_name, plot, path):
                 "5 (N + 3) reference cycles later; the filter passes signal at code 13 in the meantime and at the "
                 "loop's code after it. A rising edge on start runs the loop again, for example after the die has "
                 "warmed up. With auto low the filter follows code_in at once, and the reference clock is not "
-                "needed. Every node of the tuner has a defined level from reset on: the code register, the SAR "
-                "and every phase output are reset by rst_n, and the master's capacitors are shorted while idle.")
+                "needed. The code register, the SAR and every phase output are reset by rst_n, and the master's "
+                "capacitors are shorted while the loop is idle. The comparator's hold latch has no reset, so its "
+                "output is undefined from power-up until the first strobe; the controller reads it only after a "
+                "strobe.")
     text.append(table(["Reference", "N", "Run (cycles)", "Run (ns)"], [
         [f"{clock} MHz", n, 5 * (n + 3), number_text(5 * (n + 3) * 1e3 / clock)] for n, clock in REFERENCES]))
     text.append(f"The loop bench measured {number_text(tuner['run_ns'])} ns from busy to done at 80 MHz; the "
@@ -1253,7 +1256,7 @@ def tuner_markdown(tuner, corners, run_name, plot, path):
     text.append(table(["Figure"] + list(CORNERS), [
         ["Flatness of fc(k) / V_o(k) over the codes, largest departure (%)"]
         + [f"{tuner['corners'][corner]['flat']:.2f}" for corner in CORNERS],
-        ["Master's smallest saturation margin at the end of a trial at code 0 (mV)"]
+        ["Master's smallest saturation margin over the trials of a run (mV)"]
         + [f"{tuner['corners'][corner]['headroom']:.1f}" for corner in CORNERS],
         ["Phase margin of the string amplifier (deg)"]
         + [f"{tuner['corners'][corner]['pm_amp']:.1f}" for corner in CORNERS],

@@ -237,13 +237,14 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - serious
      - A unity-gain amplifier holds the string's midpoint at vcm.
      - Row master_headroom at every corner (bench tunehead in signoff/tune.toml): replicas of the
-       master's devices read at the end of a trial at code 0, the largest V_o. The same bench and
-       the loop bench at the crossings, ff at 1.71 V and 85 C among them (make crossings,
+       master's devices read at the end of every trial of a run, with the controller's search and an
+       ideal comparator, so the largest V_o that a run meets is covered. The same bench and the
+       loop bench at the crossings, ff at 1.71 V and 85 C among them (make crossings,
        doc/crossings_tuner.md).
-     - no: the tails hold, but at ff, 1.71 V and 85 C the master's output cascode xm4n leaves
-       saturation at the end of the trial (-44 mV at code 0, -4 mV at code 16, the first trial
-       of every run), and ss at 1.71 V with low passives keeps 37 mV at code 0. The loop's cutoff
-       still lands at 10.19 to 10.29 MHz there (signoff/pending).
+     - no: the input tails hold, but the master's common-mode feedback tail keeps 41.6 mV at
+       ff_hot and 40.0 mV at ss, 1.71 V with low passives, and at ff, 1.71 V and 85 C the output
+       cascode xm4n leaves saturation at the end of the first trial (-14.4 mV). The loop's cutoff
+       still lands inside the window at every corner and crossing (signoff/pending).
    * - R25
      - fc C2 falls 1.8% from code 0 to code 31, so a master copying C2 aims 1.0% high at code 0
        and 0.8% low at code 31.

@@ -62,7 +62,7 @@ pins low through power-up and code 31 at the same time, which the row does not j
 
 | Departure from vcm in the 100 ns after a load (mV) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Node 1 after code 0, pins high through power-up | -4.8 | -6.1 | -4.6 |
+| Node 1 after code 0, pins high through power-up | -4.8 | -6.0 | -4.6 |
 | Output after code 0, pins high through power-up | -3.9 | -5.1 | -3.7 |
 | Node 1 after code 31, pins high through power-up | +2.2 | -1.8 | +3.2 |
 | Output after code 31, pins high through power-up | +2.2 | -1.6 | +3.2 |
@@ -107,7 +107,7 @@ frequency.
 | Supply power, with the tuner's master reference ibt (mW) | at most 6 | 4.84 | | |
 | Common-mode loop phase margin, worst case (degrees) | at least 45 | 57.2 | 61.1 | 55.0 |
 | Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.29 / 0.00 | 0.39 / 0.00 | 0.22 / 0.00 |
-| Largest common-mode departure after the first code loads, pins high through power-up (mV) | at most 30 (project row) | 4.8 | 6.1 | 4.6 |
+| Largest common-mode departure after the first code loads, pins high through power-up (mV) | at most 30 (project row) | 4.8 | 6.0 | 4.6 |
 | Passband peaking (dB) | stretch 0.3 | 0.005 | 0.009 | 0.002 |
 | Phase of one cell's G at 10 MHz, biased by pb_bias, lag positive (degrees) | within 0.2 (project row) | 0.02 | -0.10 | 0.12 |
 | Smallest folding-branch current in 30 mismatch samples (uA) | at least 65 (project row) | 118.9 | 75.9 | 173.6 |
@@ -159,10 +159,11 @@ resolution.
 
 The model rows compare the Verilog-A filter, with every value characterised at the same corner on
 the extracted cells, against the transistor filter at the same code, temperature and supply. HD3
-misses its stretch goal at ss_cold. Each block's shortest bench, and the trim and reach benches for the banks' rows, was also run at
-the crossings of the specification's ranges (slow and cold, fast and hot at 1.71 V, and the
-passives against the transistors) on the extracted cells, from the tree of commit 2ef4c61, whose
-circuits and benches are those of the CI run above. doc/crossings.md holds those figures. Every row
+misses its stretch goal at ss_cold. Each block's shortest bench, and the trim and reach benches for
+the banks' rows, was also run at the crossings of the specification's ranges (slow and cold, fast
+and hot at 1.71 V, and the passives against the transistors) on the extracted cells, from the tree
+of commit 2ef4c61, before the fifth bias output and the tuner. doc/crossings.md holds those
+figures. Every row
 is met there but the HD3 stretch at ss_cold. The trim span reads 25.148% at its lowest, the step
 2.182% at its highest, code 0 9.680 MHz at its lowest and code 31 10.292 MHz at its highest.
 
@@ -361,8 +362,9 @@ current from the filter's own bias cell (pin ibt).
 
 The analog part (pb_tune_analog) is a master integrator, a reference string and a comparator. The
 master is one pb_gm on ibt, integrating into a pb_capbank2 set by the trial code, one fixed MIM unit
-and the comparator's input gates on each side. That fixed part was chosen so that fc(k) C_m(k),
-with fc(k) the filter's own cutoff at code k, stays within 0.22% over the 32 codes at tt. A poly
+and the comparator's input gates on each side. That fixed part was chosen from the filter's own
+cutoff fc(k) at each code, so that fc(k) C_m(k) stays flat over the 32 codes (the flatness bench
+below reads it at every corner). A poly
 string from vdd to vss, its midpoint held at vcm by a small two-stage amplifier (pb_tune_amp), gives
 V_i (about 26 mV) between two taps one unit either side of the midpoint, and alpha V_i between two
 more taps, with alpha = 8.476 set by unit counts. For each trial the switches (pb_tune_switch) zero
@@ -396,15 +398,22 @@ the filter's pins take the new code. The clock can stop once done is high. To fo
 temperature, give start a rising edge; the filter keeps its old code until the new run ends. With
 auto low the filter takes code_in and the loop does nothing.
 
+The code register, the SAR and every phase output are reset by rst_n, and the master's capacitors
+are shorted while the loop is idle. The comparator's hold latch has no reset yet, so its output is
+undefined from power-up until the first strobe; the controller reads it only after a strobe
+(signoff/pending).
+
 The loop benches run the 80 MHz reference (ref_sel = 2). The controller's own bench covers all
 three references in RTL.
 
 ### Results
 
-The figures below come from a run of `signoff run signoff/tune.toml` on the tuning loop's branch
-before it landed (the same circuit and seeds as its merge). The tuner's analog cells are
-schematics; pb_gm, pb_bias and both banks are extracted. The run ended SIGNOFF FAIL on the
-project row cmp_offset alone, which stands in signoff/pending.
+The figures below come from `signoff run signoff/tune.toml` on commit da660b9 (2026-12-21). The
+tuner's analog cells are schematics; pb_gm, pb_bias and both banks are extracted. The run ended
+SIGNOFF OPEN on two project rows, cmp_offset and master_headroom, which stand in signoff/pending.
+Every loop, comparator, stability, logic and flow figure is the same to its printed digits as in
+the CI run of commit f46a97d, before the benches' CPU cuts; the whole-circuit masks moved by at
+most 0.0013 dB.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -412,6 +421,8 @@ project row cmp_offset alone, which stands in signoff/pending.
 | Code the loop left, at -40 / 27 / 85 C | | 15 / 13 / 12 | 1 / 1 / 0 | 31 / 31 / 29 |
 | Cutoff at the loop's code, 30 mismatch samples at tt (MHz) | 9.5 to 10.5 | 9.56 to 10.33, mean 9.91, sigma 0.17 | | |
 | Whole circuit from power-up, tone mask (dB) | at most 1.5 | 0.55 (code 13) | 0.80 (code 1) | 0.11 (code 29) |
+| fc(k) / V_o(k) over the 32 codes, largest departure from its mean (%) | at most 1.5 (project row) | 0.28 | 0.99 | 1.13 |
+| Master's smallest saturation margin over the trials of a run (mV) | at least 50 (project row) | 64.1 | 67.3 | 41.6, missed |
 | Phase margin, string amplifier / master's common mode (deg) | at least 45 | 66.0 / 79.7 | 73.0 / 102.0 | 61.8 / 74.9 |
 | Comparator offset, 3 sigma of 30 samples at tt (mV) | within 2.2 (project row) | 2.28, missed | | |
 | Comparator delay at 1 mV, strobe to decision (ns) | at most 9 (project row) | 6.05 | 7.13 | 5.24 |
@@ -424,6 +435,43 @@ At tt the codes lie inside it and move the way the filter needs (higher in the c
 error in either direction shows there. The mismatch samples' mean sits 0.9% under 10 MHz. The
 threshold was set on the nominal loop at tt, which stopped on code 13 (9.91 MHz), one of the two
 codes equally near the target.
+
+The flatness bench (benches/loop/flatness.py) reads the filter's cutoff at all 32 codes by AC, each
+code's sweep a passband reference and a narrow window around -3 dB placed from the code before, and
+runs the master alone through one trial at every code. A trial ends at V_o(k) = 2 G V_i T / C_m(k),
+so fc(k) / V_o(k) follows fc(k) C_m(k) with everything the loop meets: the chop moves charge off the
+master's own outputs, and their conductance acts over T. A small-signal C_m leaves those out: in a
+development run at tt, an AC reading of C_m between the master's outputs came out about 0.7 pF
+below what the trials imply, and its product with fc(k) was 3.1% from flat, where fc(k) / V_o(k)
+is within 0.28%. The error budget gives 0.5% each way to C_m against the
+filter and 1% to the master's departures over the corners, and V_o(k) carries both, so the row
+holds their sum. The tilt rises with the code at ss_cold and falls at ff_hot (1.8% end to end at
+each), so no fixed count flattens both. Both decks start their operating points from a .nodeset of
+the circuit's own first solution, which takes each one from several hundred iterations of gmin
+stepping to a few. The cutoffs read that way differ from the model bench's transistor cutoffs by up
+to 1.3e-4 at tt, through the DC level of the open units' floating bottom plates, which is why the
+filter's own benches keep gmin stepping.
+
+The master's headroom bench (benches/tunehead.sp) copies the master's devices as replicas, as the
+filter's headroom bench does, and runs the controller's search with an ideal comparator: each
+trial from the zeroed state to the end of integration, the replicas read at its last point, the
+bit kept while V_o ends above alpha V_i. A run always tries code 16 first and goes below it only
+while V_o stays under the threshold, so the figure covers the largest V_o that a run meets. At
+ff_hot the master's common-mode feedback tail (xmta) keeps 41.6 mV at the end of every trial near
+the threshold, where V_o is about 230 mV and the lower output sits 115 mV under vcm. The loop's
+cutoff still lands at 10.10 to 10.33 MHz there, but the row is open.
+
+The loop bench and the headroom bench also ran at the crossings of the specification's ranges
+(`make crossings`, doc/crossings_tuner.md, revision f4524a5). The loop's cutoff stays inside the
+window at all four, 9.68 to 10.29 MHz. The master's headroom misses at ff, 1.71 V and 85 C with low
+passives, where the output cascode xm4n leaves saturation at the end of the first trial (-14.4 mV),
+and at ss, 1.71 V and -40 C with low passives (40.0 mV, the common-mode feedback tail). That is
+design review R24's case, and it stands in signoff/pending.
+
+In the loop's mismatch samples the tightest decision was 36 uV from the threshold (sample 11, its
+fourth trial). The logic's phase edges follow the analog clock's crossings, which ngspice places
+at the first time point after them, so a change in the step history moves the margins by up to
+0.1 mV, and a sample that close could land one code away after an unrelated change.
 
 Both planted faults are caught: logic_polarity (the decision kept on the wrong polarity) fails
 logic_bench, and chopper_straight (the chopper's crossed output switches wired straight, so V_i
@@ -439,7 +487,10 @@ second time in one ngspice session, which is why the cutoff is a second deck rat
 analysis. Both decks list the bias cell and the tuner first, so a mismatch sample draws the same
 values in both, and the bench fails if the master's reference level (ibt) differs between them by
 more than 0.1 mV. The whole-circuit bench (run.py auto) keeps the filter in the transient, and once
-done is high sends the function bench's three tones through it.
+done is high sends the function bench's three tones through it. The time step is left to the
+truncation error while rst_n is low and held to 0.5 ns from its release. The whole-circuit bench
+also frees it from done to 1.8 us and stops the clock's source at done, because its edges would
+keep cutting the step through the tones.
 
 ## Tuning loop logic
 
@@ -562,11 +613,12 @@ make layout     # draws every cell from its script in layout/ into build/layout/
 make antenna    # Magic's antenna check on every drawn cell; any violation fails
 make            # the main benches (tune, function, hd3, noise, power) at tt, on the extracted cells
 make test       # the measurement code's tests, then signoff run on every configuration in signoff/
-make crossings  # each block's shortest bench, trim and reach at the crossings, written to doc/crossings.md
+make crossings  # each block's shortest bench, trim and reach, and the tuner's loop and headroom benches
+                # at the crossings, written to doc/crossings.md and doc/crossings_tuner.md
 make layout-png # doc/CELL_layout.png of every drawn cell from the built GDS
-make replica    # the headroom bench's replica devices, after any change to the cells
+make replica    # the headroom benches' replica devices, after any change to the cells
 make models     # the Verilog-A model, compiled by OpenVAF into build/models/
-make datasheet RUN=build/signoff/lpf RUN_NAME="..."   # doc/datasheet.md from one sign-off run
+make datasheet RUN=build/signoff/lpf TUNE_RUN=build/signoff/tune RUN_NAME="..."   # doc/datasheet.md from the two sign-off runs
 make logic      # the tuning loop's testbench and reset test in Icarus
 make flow       # the tuning loop's logic through the OpenROAD flow, with its slack, violations and area
 make cosim      # the logic for ngspice's d_cosim, in build/cosim/
@@ -575,10 +627,11 @@ python3 benches/cputime.py build/signoff/lpf         # runs and single-threaded 
 ```
 
 `bash .ci/run` installs the packages the project uses, builds the layout, runs the antenna check
-and calls `make test`. A whole CI run on a clean clone of commit aefb5d1, with an empty HOME and
-CI=true, took 1454 s of wall time on 8 cores (2026-12-21): the filter's rows took 955 s and its
-three planted circuit faults 287 s, and the drawn cells' three configurations about 2 minutes
-together. The same CI on a faster machine took 791 s for commit 8fa2dbd (see CPU time).
+and calls `make test`. A whole CI run on a clean clone of commit f46a97d, with an empty HOME and
+CI=true, took 3264 s of wall time on 8 cores (2026-12-21): the filter's rows 1045 s and its faults
+295 s, the tuner's rows 1536 s and its faults 151 s, and the drawn cells' three configurations,
+pytest, the layout and the antenna check the rest. The benches' second round of cuts (see CPU time)
+brought the two large configurations from 3027 s to 1846 s when run on their own.
 
 ## CPU time
 
@@ -621,63 +674,64 @@ Function at 1 ns steps read 0.48 dB in place of 0.45 dB, so it stays at 0.5 ns. 
 headroom figure moved by more than its last digit: the filter's nodes still drift by 0.1 mV
 between 2 and 5 us.
 
-The runs of the CI run of commit aefb5d1 (the one under Results), read from each run folder's
-first and last file by `python3 benches/cputime.py build/signoff/lpf` (8 runs at once on 8 cores,
-so each run's time includes its share of the machine's contention):
+A second round of cuts came with the tuning loop, again without touching a circuit or a row's
+conditions:
 
-| Bench | Runs | Single-threaded time (s) | Longest run (s) | Limit (minutes) |
-|---|---|---|---|---|
-| offset | 90 | 1543 | 23 | 5 |
-| trim | 3 | 883 | 325 | 20 |
-| model | 3 | 873 | 371 | 30 |
-| tune | 18 | 773 | 51 | 5 |
-| function | 3 | 512 | 182 | 15 |
-| startup | 6 | 443 | 114 | 10 |
-| hd3 | 3 | 407 | 149 | 10 |
-| reach | 9 | 202 | 28 | 5 |
-| cmloop | 3 | 170 | 65 | 5 |
-| noise | 3 | 95 | 37 | 5 |
-| headroom | 3 | 88 | 38 | 5 |
-| codeload | 3 | 75 | 32 | 5 |
-| power | 1 | 18 | 18 | 5 |
-| gmcell | 3 | 10 | 4 | 5 |
-| rows, total | 151 | 6091 | | |
-| fault no_startup | 6 | 344 | 90 | |
-| fault degeneration_half | 1 | 198 | 198 | |
-| fault damping_polarity | 1 | 147 | 147 | |
-| faults, total | 8 | 689 | | |
+- Every operating point of the filter fails ngspice's first Newton pass and is found by gmin
+  stepping, which starts again from zero, so the AC benches, the trim search, the model bench's
+  decks and cmloop set `noopiter` and go straight to it. The offset, function and HD3 transients use
+  KLU. KLU or a larger gminfactor in the AC benches moved code 0 at tt and 85 C from 12.4375 to
+  12.4388 MHz, so those stay on Sparse.
+- cmpoffset finds the 2 mV step that holds the offset with a coarse staircase, then walks that
+  step at 0.25 mV (3.8 us in place of 7.8 us). Start-up takes steps of up to 0.5 us (50 ns), and
+  cmloop's sweep ends at 1 GHz (10 GHz), far above every loop's unity gain.
+- The loop and whole-circuit benches leave the step to the truncation error while rst_n is low,
+  the loop deck ends 20 ns after done (80 ns), the cutoff deck reads its levels from the AC
+  analysis' own operating point, and the whole-circuit bench frees the step from done to 1.8 us and
+  stops the clock's source at done.
 
-The drawn cells' own benches (gmphase, biasstart, bank) add 34 s over 12 runs, and the
-bias.toml fault 16 s. Every bench's limit is at least three times its longest run here. The model
-and function benches had 20 and 10 minutes, which their longest runs here (371 and 182 s) came
-within 10% of at three times, so they now have 30 and 15.
+Every figure of lpf.toml in the run of commit 3f4bc7f (177 values) is equal to the CI run of commit
+f46a97d, and so is every figure of tune.toml in the run of commit da660b9 but the whole-circuit
+masks, which moved by at most 0.0013 dB. Tried and not taken: starting each code's operating point
+from a .nodeset of the trimmed filter cut a model run from about 338 to 149 s but moved the
+transistor cutoffs by up to 1.8e-4 and with them model_fc's worst code, and starting the clock only
+a few cycles before rst_n's release moved the loop's comparator margins by up to 0.1 mV.
 
-This machine is slower than the one of the earlier CI run, which read 3533 s for the rows and 791 s
-for all of CI. A trim run at tt of commit 5b5e054, the tree before the trim range was centred,
-took 216 s on it beside 221 s for commit aefb5d1, both run at once while the machine had other
-work. The rise in the table is therefore the machine's, apart from the two new benches, reach and
-codeload, which add 277 s. On this machine the rows' total is over the 4000 s the plan set for the
-drawn leaves and CI's 1454 s of wall time is over its 15-minute aim.
+Single-threaded time by `python3 benches/cputime.py`, each configuration run whole with 8 runs at
+once on 8 cores. Before is the CI run of commit f46a97d, after the runs of 3f4bc7f (lpf.toml) and
+da660b9 (tune.toml):
 
-The tuning loop's configuration was timed on its own before it landed, by
-`python3 benches/cputime.py build/signoff/tune` after `signoff run signoff/tune.toml` on its branch
-(7 or 8 runs at once on 8 cores):
+| Bench | Runs | Before (s) | After (s) | Longest run after (s) | Limit (minutes) |
+|---|---|---|---|---|---|
+| offset | 90 | 1683 | 1177 | 18 | 5 |
+| trim | 3 | 1001 | 729 | 290 | 20 |
+| model | 3 | 1073 | 658 | 246 | 30 |
+| tune | 18 | 814 | 617 | 44 | 5 |
+| function | 3 | 553 | 423 | 145 | 15 |
+| hd3 | 3 | 423 | 231 | 81 | 10 |
+| reach | 9 | 268 | 192 | 25 | 5 |
+| cmloop | 3 | 185 | 170 | 73 | 6 |
+| startup | 6 | 471 | 158 | 48 | 10 |
+| noise, headroom, codeload, power, gmcell | 13 | 323 | 249 | 37 | 5 |
+| lpf.toml rows | 151 | 6794 | 4604 | | |
+| lpf.toml faults | 8 | 803 | 306 | 154 | |
+| loop | 40 | 5353 | 3527 | 106 | 10 |
+| auto | 3 | 2564 | 1342 | 448 | 45 |
+| cmpoffset | 33 | 1501 | 681 | 25 | 5 |
+| flatness (new) | 3 | | 591 | 204 | 15 |
+| flow | 1 | 259 | 236 | 236 | 30 |
+| tunehead (new) | 3 | | 126 | 46 | 5 |
+| tunestab, logic | 4 | 37 | 26 | 10 | 5, 3 |
+| tune.toml rows | 87 | 9713 | 6531 | | |
+| tune.toml faults | 2 | 127 | 66 | 66 | |
 
-| Bench | Runs | Single-threaded time (s) | Longest run (s) | Limit (minutes) |
-|---|---|---|---|---|
-| loop | 40 | 4883 | 154 | 10 |
-| auto | 3 | 2640 | 887 | 45 |
-| cmpoffset | 33 | 1511 | 56 | 5 |
-| flow | 1 | 276 | 276 | 30 |
-| tunestab | 3 | 36 | 13 | 5 |
-| logic | 1 | 1 | 1 | 3 |
-| rows, total | 81 | 9347 | | |
-| faults (chopper_straight, logic_polarity) | 2 | 152 | 151 | |
-
-It adds about 9500 s of single-threaded time to the filter's 6091 s, against the 6000 s the plan
-allows for the whole sign-off, and CI's wall time grows by about as much again as the filter's.
-Most of it is the 40 loop runs (0.8 us of power-up and a 0.69 us run at 0.5 ns steps, then the
-cutoff) and the whole-circuit runs, which carry the filter through 3.2 us.
+cmloop's limit went from 5 to 6 minutes, because one run under a heavily loaded machine took 116 s.
+The drawn cells' own configurations add about 70 s. Together that is about 11,600 s against about
+17,500 s before, and the two configurations took 868 and 978 s of wall time (1340 and 1687 s in the
+CI run of f46a97d). It is still about twice the 6000 s that the plan allows the whole sign-off, and
+the two configurations' 1846 s of wall time alone is over CI's 20-minute aim. What is left is mostly the filter's
+operating points (each code of the trim and model benches about 5 s of gmin stepping), the 40
+loop runs of about 90 s, and the whole-circuit runs of about 450 s.
 
 ## Layout of the repository
 
@@ -685,10 +739,10 @@ cutoff) and the whole-circuit runs, which carry the filter through 3.2 us.
 |---|---|
 | cells/ | One SPICE subcircuit per block: pb_gm, pb_cmfb, pb_bias, pb_capbank1, pb_capbank2, and the top level pb_lpf with pb_lpf_open; the tuner's pb_tune_string, pb_tune_amp, pb_tune_switch and pb_cmp, and pb_tune_analog with pb_tune_open above them |
 | layout/ | One script per drawn cell (pb_gm.py, pb_bias.py, and pb_capbank.py for both banks) with Magic's device generators, the antenna check and the script that renders a cell |
-| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), ibt_load.inc (a copy of a cell's reference diode on ibt where no tuner is present), the headroom bench's generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
+| benches/ | Plain ngspice decks, one per bench, trim_search.inc (the trim search that the trimmed benches include), ibt_load.inc (a copy of a cell's reference diode, on ibt where no tuner is present and on the filter outputs in the tuner's benches), the filter's and the master's headroom benches with their generated replica devices, the crossing runs, the datasheet generator and the run-time tally |
 | benches/post/ | The measurement code that turns each bench's data into its figures, the model's characterisation code, and the replica generator |
 | benches/logic/ | The logic bench's command, and the deck that runs the logic through d_cosim |
-| benches/loop/ | The loop and whole-circuit benches: the shared circuit, the logic's d_cosim instance, the loop, cutoff and whole-circuit decks, and the command that runs them |
+| benches/loop/ | The loop and whole-circuit benches: the shared circuit, the logic's d_cosim instance, the loop, cutoff and whole-circuit decks, and the command that runs them; the flatness bench (the master alone for one trial, the filter at every code, and its command) |
 | benches/model/ | The model bench: block decks of pb_gm and the two banks, the transistor and model filters at every code, and the script that runs them |
 | models/ | The Verilog-A transconductor and trim bank, the model filter subcircuit, and each corner's values (models/corners/, generated) |
 | rtl/ | The tuning loop's controller (pb_tune_ctrl) and its d_cosim wrapper |
@@ -696,7 +750,7 @@ cutoff) and the whole-circuit runs, which carry the filter through 3.2 us.
 | flow/ | The OpenROAD flow's configuration, SDC, run script, OpenSTA script and report reader |
 | signoff/ | The sign-off configurations (lpf.toml for the filter, tune.toml for the tuning loop, gm.toml, bias.toml and bank.toml for the drawn cells), the locked limits (exact copies of lpf.limits.toml and tune.limits.toml) and the pending list |
 | tests/ | Tests of the measurement code; tests/cases/ holds the inputs the project wrote for them, tests/faults/ the planted faults |
-| doc/ | The datasheet, the design review table, the design failures met so far, the crossing runs and the layout pictures |
+| doc/ | The datasheet, the design review table, the design failures met so far, the crossing runs of the filter and of the tuner, and the layout pictures |
 
 The benches are the ones the limits file names (tune, trim, function, hd3, noise, offset, power,
 cmloop, startup, and model, a command bench in benches/model/), gmcell and gmphase, which print the
@@ -721,5 +775,6 @@ through its characterisation) and one pair of input fingers drawn onto the other
 fail logic_bench), and the chopper's crossed output switches are wired straight (must fail
 loop_tt). The tuner's own benches are loop and auto (benches/loop/), tunestab (the phase margins of
 the string amplifier and of the master's common-mode loop, each broken in its own copy at code 0),
-cmpoffset (the comparator's offset from a staircase of strobed decisions, its delay and its kick),
-logic and flow.
+cmpoffset (the comparator's offset from a coarse and a fine staircase of strobed decisions, its
+delay and its kick), flatness (fc(k) / V_o(k) over the codes), tunehead (the master's saturation
+margins over the trials of a run), logic and flow.
