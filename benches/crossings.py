@@ -45,9 +45,9 @@ RUN_ORDER = ["trim", "hd3", "function", "tune", "reach", "startup", "headroom", 
 
 FILTER_INTRO = ("Here each block's shortest bench, and the trim and reach benches for the banks, runs once, outside "
                 "CI, at slow and cold and at the crossings that the specification's ranges also allow.")
-TUNER_INTRO = ("Here the tuner's loop bench, at -40, 27 and 85 C and with no mismatch samples, and the headroom "
-               "bench of its master at the end of a trial at code 0 run once, outside CI, at slow and cold and at "
-               "the crossings that the specification's ranges also allow.")
+TUNER_INTRO = ("Here the tuner's loop bench (at -40, 27 and 85 C, with no mismatch samples) and the master's "
+               "headroom bench (over the trials of a run) run once, outside CI, at slow and cold and at the "
+               "crossings that the specification's ranges also allow.")
 
 # each set: its configuration, benches with their extra arguments, their run order, the document, the
 # sign-off configuration whose layout keys say what is extracted, and the document's opening

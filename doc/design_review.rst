@@ -280,10 +280,11 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - The loop bench stops the clock at done and measures a copy of the filter by AC. CI was
        brought under its time first: the trim search and the 32-code sweeps set codes with alter,
        and the offset, start-up, HD3 and function transients were cut to what their figures need.
-     - .ci/run wall time and each bench's runs and time, in the README. The loop bench runs 0.8 us
-       of power-up and a 0.69 us run at 80 MHz on the bias cell and the tuner only, then the cutoff
-       in a second deck.
-     - yes
+     - .ci/run wall time and each bench's runs and time, in the README. The loop bench runs the
+       power-up with a free step and a 0.69 us run at 80 MHz at 0.5 ns on the bias cell and the
+       tuner only, then the cutoff in a second deck.
+     - run, but over budget: the sign-off's single-threaded total is about 11,600 s against
+       6000 s, and CI's wall time over 20 minutes (README, CPU time)
    * - R29
      - The kit's MIM model has no bottom-plate capacitance, so a switched unit's met3 plate, which
        stays on the node through an off switch, was missing from the schematic banks. With it the

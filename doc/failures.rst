@@ -531,3 +531,12 @@ String edit dropped its lower leg
 An edit of pb_tune_string removed the outer leg from the lower tap to vss, so the string hung from
 vdd alone and the amplifier could not hold the midpoint. The tunestab bench caught it before any
 committed run: the amplifier's loop gain stayed below 1 at every frequency. The leg was restored.
+
+Master's headroom at the end of a trial
+---------------------------------------
+The master integrates to about 230 mV at every trial near the threshold, so its lower output sits
+about 115 mV under vcm when the trial ends. At ff_hot that leaves the tail of its common-mode
+feedback 41.6 mV, and at ff, 1.71 V and 85 C the output cascode xm4n leaves saturation at the end of
+the first trial. The filter's own cells keep 70.6 mV at rest at ff_hot. The loop's cutoff stays in
+the window at every corner and crossing, and the row stands open. A smaller threshold, or a master
+common mode set apart from vcm, would each cut the cause.

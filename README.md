@@ -77,10 +77,10 @@ back within 1 mV in 14 ns at every corner.
 ## Results
 
 Every filter figure below comes from `signoff run signoff/lpf.toml` on commit 3f4bc7f
-(2026-12-21, the tree of this section's benches with their CPU cuts), with the kit's models at each
-corner:
-tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C, resistors and capacitors high) and ff_hot (1.89 V,
-85 C, low). That run ended SIGNOFF PASS. Every leaf is drawn and extracted by Magic with its wiring
+(2026-12-21), with the kit's models at each corner: tt (1.8 V, 27 C), ss_cold (1.71 V, -40 C,
+resistors and capacitors high) and ff_hot (1.89 V, 85 C, low). That run ended SIGNOFF PASS. It ran
+in a worktree with no copy of the shared lock beside it, so its lock check read N/A; CI compares
+the lock. Every leaf is drawn and extracted by Magic with its wiring
 capacitance (no wire resistance): the four transconductors are the drawn pb_gm, and pb_bias,
 pb_capbank1 and pb_capbank2 are their drawn cells. Only the model rows read "met on the schematic"
 in the sign-off table, because the model bench is a command of the project's own. The trim code is
@@ -468,10 +468,12 @@ passives, where the output cascode xm4n leaves saturation at the end of the firs
 and at ss, 1.71 V and -40 C with low passives (40.0 mV, the common-mode feedback tail). That is
 design review R24's case, and it stands in signoff/pending.
 
-In the loop's mismatch samples the tightest decision was 36 uV from the threshold (sample 11, its
-fourth trial). The logic's phase edges follow the analog clock's crossings, which ngspice places
-at the first time point after them, so a change in the step history moves the margins by up to
-0.1 mV, and a sample that close could land one code away after an unrelated change.
+In the loop's mismatch samples the tightest decision ended within 0.04 mV of the threshold (sample
+11, its fourth trial, read at the strobe in the run of da660b9). The logic's phase edges follow the
+analog clock's crossings, which ngspice places at the first time point after them, so a change in
+the step history moves the margins: starting the clock only a few cycles before rst_n's release
+moved those at tt by up to 0.1 mV. A sample that close could land one code away after an unrelated
+change.
 
 Both planted faults are caught: logic_polarity (the decision kept on the wrong polarity) fails
 logic_bench, and chopper_straight (the chopper's crossed output switches wired straight, so V_i
