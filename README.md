@@ -413,7 +413,8 @@ tuner's analog cells are schematics; pb_gm, pb_bias and both banks are extracted
 SIGNOFF OPEN on two project rows, cmp_offset and master_headroom, which stand in signoff/pending.
 Every loop, comparator, stability, logic and flow figure is the same to its printed digits as in
 the CI run of commit f46a97d, before the benches' CPU cuts; the whole-circuit masks moved by at
-most 0.0013 dB.
+most 0.0013 dB. The datasheet's tuning loop section comes from the same run, with the error budget
+line by line against the plan's and a plot of V_o against the threshold through a run.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -462,8 +463,9 @@ the threshold, where V_o is about 230 mV and the lower output sits 115 mV under 
 cutoff still lands at 10.10 to 10.33 MHz there, but the row is open.
 
 The loop bench and the headroom bench also ran at the crossings of the specification's ranges
-(`make crossings`, doc/crossings_tuner.md, revision f4524a5). The loop's cutoff stays inside the
-window at all four, 9.68 to 10.29 MHz. The master's headroom misses at ff, 1.71 V and 85 C with low
+(`make crossings`, doc/crossings_tuner.md, revision be5f8db). The loop's cutoff stays inside the
+window at all four, 9.50 to 10.29 MHz, though at ff, 1.89 V and 85 C with high passives it lands at
+9.502 MHz, just inside the window's lower edge. The master's headroom misses at ff, 1.71 V and 85 C with low
 passives, where the output cascode xm4n leaves saturation at the end of the first trial (-14.4 mV),
 and at ss, 1.71 V and -40 C with low passives (40.0 mV, the common-mode feedback tail). That is
 design review R24's case, and it stands in signoff/pending.
