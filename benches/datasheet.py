@@ -1127,12 +1127,12 @@ def read_tuner(runs):
         auto = runs.file("auto", corner, "command.log")
         comparator = runs.file("cmpoffset", corner, "post.log")
         stability = runs.file("tunestab", corner, "post.log")
+        flatness = runs.file("flatness", corner, "command.log")
         tuner["corners"][corner] = {
             "auto_code": int(printed_figure(auto, "code")), "mask": printed_figure(auto, "mask_db"),
             "delay": printed_figure(comparator, "delay_ns"), "kick": printed_figure(comparator, "kick_uv"),
             "pm_amp": printed_figure(stability, "pm_amp_deg"), "pm_master": printed_figure(stability, "pm_master_deg"),
-            "flat": printed_figure(runs.file("flatness", corner, "command.log"), "flat_pct"),
-            "spread": printed_figure(runs.file("flatness", corner, "command.log"), "spread_pct"),
+            "flat": printed_figure(flatness, "flat_pct"), "spread": printed_figure(flatness, "spread_pct"),
             "headroom": printed_figure(runs.file("tunehead", corner, "post.log"), "margin_min_mv"),
         }
 
@@ -1141,7 +1141,7 @@ def read_tuner(runs):
     tuner["sample_codes"] = sorted({int(printed_figure(log, "code")) for log in samples})
     offsets = [printed_figure(runs.file("cmpoffset", f"tt_sample_{index}", "post.log"), "offset_mv")
                for index in range(1, LOOP_SAMPLES + 1)]
-    tuner["offset"] = sample_statistics(offsets)
+    tuner["offset"] = offset_statistics(offsets)
 
     typical = runs.folder("loop", "tt_temp_27")
     tuner["run_ns"] = printed_figure(typical / "command.log", "run_ns")
@@ -1228,7 +1228,7 @@ def tuner_markdown(tuner, corners, run_name, plot, path):
     text.append("Each line of the plan's budget, with what was measured for it. Lines without a run of their own are "
                 "inside the mismatch spread and the corner runs above.")
     offset = tuner["offset"]
-    offset_3sigma = max(abs(offset["mean"] - 3 * offset["sigma"]), abs(offset["mean"] + 3 * offset["sigma"]))
+    offset_3sigma = abs(offset["worst"])
     half_steps = [corner["step_pct"] / 2 for corner in corners]
     flats = [tuner["corners"][corner]["flat"] for corner in CORNERS]
     departures = [100 * abs(entry["fc"] / 10 - 1) for entry in tuner["loop"].values()]
