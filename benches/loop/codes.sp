@@ -10,8 +10,8 @@ let supply = @vdd[dc]
 save outp outn sigp sign
 ac dec 20 1meg 100meg
 let h = (v(outp) - v(outn)) / (v(sigp) - v(sign))
-let level = vdb(h)[0] - 3.0103
-meas ac coarse when vdb(h) = $&level
+let halfpower = vdb(h)[0] - 3.0103
+meas ac coarse when vdb(h) = $&halfpower
 set guess = "$&coarse"
 
 foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
@@ -22,15 +22,15 @@ foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15 16 17 18 19 20 21 2
   ac lin 3 50k 100k
   let h = (v(outp) - v(outn)) / (v(sigp) - v(sign))
   wrdata reference_{$code}.dat h
-  let level = vdb(h)[0] - 3.0103
-  set level = "$&level"
+  let halfpower = vdb(h)[0] - 3.0103
+  set halfpower = "$&halfpower"
 
   let low = $guess * 0.94
   let high = $guess * 1.02
   ac dec 200 $&low $&high
   let h = (v(outp) - v(outn)) / (v(sigp) - v(sign))
   wrdata window_{$code}.dat h
-  meas ac cross when vdb(h) = $level
+  meas ac cross when vdb(h) = $halfpower
   set guess = "$&cross"
 end
 .endc
