@@ -86,6 +86,13 @@ CODE_LOAD_TOLERANCE_MV = 1e-3
 # the tuner's sign-off run
 TUNE_CONFIG = "signoff/tune.toml"
 LOOP_SAMPLES = 30
+# the loop's mismatch samples run at tt only; at ss_cold, with mismatch, the loop was seen to leave the
+# cutoff under the window, a case that no sign-off row runs, so the budget states it in words
+SLOW_MISMATCH = "at ss_cold, with mismatch, failing (the cutoff was seen under 9.5 MHz)"
+# the tuner's analog part has no power-down, and the power bench leaves it out
+TUNER_POWER = ("The tuner's analog part has no power-down and stays biased after done. Its supply current is not "
+               "in the filter's power figure, and with it a filter draws more than the 6 mW of the specification's "
+               "power row at tt.")
 # (N, clock in MHz) for each reference that the controller accepts: a run takes 5 (N + 3) cycles
 REFERENCES = ((2, 20), (4, 40), (8, 80))
 # the error budget's lines in %, as planned, each way
@@ -1054,8 +1061,9 @@ def write_markdown(path, corners, conditions, rows, run_name, cells, reports, fo
 
     text.append("## Output common mode and power")
     text.append("The common mode is averaged over the last 1 us of the hd3 bench's 2 MHz tone at 300 mVpp. The "
-                "supply power is the idle power of the whole filter with its bias, which the power bench measures "
-                "at tt, where the specification sets its limit. The row below it gives the model bench's supply "
+                "supply power is the idle power of the whole filter with its bias, without the tuner, which stays "
+                "biased after done and adds to it; the power bench measures it at tt, where the specification sets "
+                "its limit. The row below it gives the model bench's supply "
                 "current (the bias cell's and four times one cell's, at the operating point) times the corner's "
                 "supply at every corner.")
     text.append(table(["Figure"] + names, [
@@ -1199,6 +1207,7 @@ def tuner_markdown(tuner, corners, run_name, plot, path):
                 "capacitors are shorted while the loop is idle. The comparator's hold latch has no reset, so its "
                 "output is undefined from power-up until the first strobe; the controller reads it only after a "
                 "strobe.")
+    text.append(TUNER_POWER)
     text.append(table(["Reference", "N", "Run (cycles)", "Run (ns)"], [
         [f"{clock} MHz", n, 5 * (n + 3), number_text(5 * (n + 3) * 1e3 / clock)] for n, clock in REFERENCES]))
     text.append(f"The loop bench measured {number_text(tuner['run_ns'])} ns from busy to done at 80 MHz; the "
@@ -1245,7 +1254,7 @@ def tuner_markdown(tuner, corners, run_name, plot, path):
     rows = [[line, f"+/-{limit}%", found] for (line, limit), found in zip(BUDGET, measured)]
     rows.append(["Sum", "4.9% worst case, 2.1% root sum square",
                  f"{max(departures):.2f}% worst over corners and temperatures, {sample_departure:.2f}% worst over "
-                 f"the samples, {100 * 3 * spread['sigma'] / 10:.2f}% at 3 sigma"])
+                 f"the samples at tt, {100 * 3 * spread['sigma'] / 10:.2f}% at 3 sigma at tt; {SLOW_MISMATCH}"])
     text.append(table(["Line", "Plan", "Measured"], rows))
     text.append("The flatness row ran at each corner's own temperature. Its tilt changes sign between ss_cold "
                 "(rising with the code) and ff_hot (falling), so no fixed count of the master's bank flattens both, "

@@ -355,3 +355,10 @@ specification added R20. R15 to R18 concern the model, whose bench and tests cam
      - Rows bank1_inl and bank2_inl on the worse half. Project row bias_settled (within 2% of the
        operating point, both ramps) in signoff/bias.toml. Tests with the n half alone bent.
      - yes
+   * - R35
+     - The documents left out the tuner's standing power, and promised no code search at test
+       though the loop with mismatch at ss_cold was seen under 9.5 MHz.
+     - moderate
+     - README and datasheet state both.
+     - None: documents only.
+     - no

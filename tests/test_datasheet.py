@@ -709,6 +709,8 @@ def test_tuner_figures_and_text(tmp_path):
     assert "1.53 mV, 0.69% of alpha V_i = 220 mV" in text
     assert "2.20% (flatness" in text
     assert "| Sum | 4.9% worst case, 2.1% root sum square | 4.00% worst over corners and temperatures, 2.90% worst" in text
+    assert "worst over the samples at tt, " in text and "at 3 sigma at tt; at ss_cold, with mismatch, failing" in text
+    assert datasheet.TUNER_POWER in text
 
 
 def test_tuner_offset_worst_side_in_both_orders(tmp_path):

@@ -104,7 +104,7 @@ frequency.
 | Output noise, 10 kHz to 100 MHz (uVrms) | at most 250 | 201 | 186 | 203 |
 | Output common mode with the 2 MHz tone (V) | 0.87 to 0.93 | 0.900 | 0.898 | 0.901 |
 | Node 1 common mode with the same tone (V) | printed only | 0.900 | 0.897 | 0.901 |
-| Supply power, with the tuner's master reference ibt (mW) | at most 6 | 4.84 | | |
+| Supply power, whole filter with its bias, ibt loaded, tuner not included (mW) | at most 6 | 4.84 | | |
 | Common-mode loop phase margin, worst case (degrees) | at least 45 | 57.2 | 61.1 | 55.0 |
 | Start-up, settled after a 100 ns / 100 us ramp (us) | at most 10 | 0.29 / 0.00 | 0.39 / 0.00 | 0.22 / 0.00 |
 | Largest common-mode departure after the first code loads, pins high through power-up (mV) | at most 30 (project row) | 4.8 | 6.0 | 4.6 |
@@ -356,9 +356,9 @@ useful step, and under the trapezoidal rule a tone run at ss_cold did not finish
 ## Tuning loop
 
 The tuning loop (pb_tune) sets the filter's trim code on chip from a reference clock, so a receiver
-needs no code search at test, and a run at the die's own temperature takes out the cutoff's drift
-with temperature. Each filter has its own tuner, because the tuner's master cell takes its reference
-current from the filter's own bias cell (pin ibt).
+at the typical corner needs no code search at test, and a run at the die's own temperature takes
+out the cutoff's drift with temperature. Each filter has its own tuner, because the tuner's master
+cell takes its reference current from the filter's own bias cell (pin ibt).
 
 The analog part (pb_tune_analog) is a master integrator, a reference string and a comparator. The
 master is one pb_gm on ibt, integrating into a pb_capbank2 set by the trial code, one fixed MIM unit
@@ -398,6 +398,10 @@ the filter's pins take the new code. The clock can stop once done is high. To fo
 temperature, give start a rising edge; the filter keeps its old code until the new run ends. With
 auto low the filter takes code_in and the loop does nothing.
 
+The tuner's analog part has no power-down and stays biased after done. Its supply current is not
+in the filter's power figure, and with it a filter draws more than the 6 mW of the specification's
+power row at tt.
+
 The code register, the SAR and every phase output are reset by rst_n, and the master's capacitors
 are shorted while the loop is idle. The comparator's hold latch has no reset yet, so its output is
 undefined from power-up until the first strobe; the controller reads it only after a strobe
@@ -434,8 +438,10 @@ line by line against the plan's and a plot of V_o against the threshold through 
 At ss_cold and ff_hot the loop sits at or near the ends of the array, as the filter's own trim does.
 At tt the codes lie inside it and move the way the filter needs (higher in the cold), so a loop
 error in either direction shows there. The mismatch samples' mean sits 0.9% under 10 MHz. The
-threshold was set on the nominal loop at tt, which stopped on code 13 (9.91 MHz), one of the two
-codes equally near the target.
+mismatch samples ran at tt only. At ss_cold, with mismatch, the loop was seen to leave the cutoff
+under 9.5 MHz, so a receiver that must hold the cutoff window at every corner keeps the code search
+at test. The threshold was set on the nominal loop at tt, which stopped on code 13 (9.91 MHz), one
+of the two codes equally near the target.
 
 The flatness bench (benches/loop/flatness.py) reads the filter's cutoff at all 32 codes by AC, each
 code's sweep a passband reference and a narrow window around -3 dB placed from the code before, and

@@ -221,7 +221,7 @@ The differential output offset is taken untrimmed into the sampling load, with t
 
 ## Output common mode and power
 
-The common mode is averaged over the last 1 us of the hd3 bench's 2 MHz tone at 300 mVpp. The supply power is the idle power of the whole filter with its bias, which the power bench measures at tt, where the specification sets its limit. The row below it gives the model bench's supply current (the bias cell's and four times one cell's, at the operating point) times the corner's supply at every corner.
+The common mode is averaged over the last 1 us of the hd3 bench's 2 MHz tone at 300 mVpp. The supply power is the idle power of the whole filter with its bias, without the tuner, which stays biased after done and adds to it; the power bench measures it at tt, where the specification sets its limit. The row below it gives the model bench's supply current (the bias cell's and four times one cell's, at the operating point) times the corner's supply at every corner.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -275,6 +275,8 @@ The tuner sets the trim code on chip from a reference clock. A master integrator
 
 At power-up the receiver holds rst_n low through the supply ramp and for 0.5 us after it, which keeps every bank switch on. With auto high the loop runs once on release and done rises 5 (N + 3) reference cycles later; the filter passes signal at code 13 in the meantime and at the loop's code after it. A rising edge on start runs the loop again, for example after the die has warmed up. With auto low the filter follows code_in at once, and the reference clock is not needed. The code register, the SAR and every phase output are reset by rst_n, and the master's capacitors are shorted while the loop is idle. The comparator's hold latch has no reset, so its output is undefined from power-up until the first strobe; the controller reads it only after a strobe.
 
+The tuner's analog part has no power-down and stays biased after done. Its supply current is not in the filter's power figure, and with it a filter draws more than the 6 mW of the specification's power row at tt.
+
 | Reference | N | Run (cycles) | Run (ns) |
 |---|---|---|---|
 | 20 MHz | 2 | 25 | 1250 |
@@ -314,7 +316,7 @@ Each line of the plan's budget, with what was measured for it. Lines without a r
 | G of the master against the filter's cells, 3 sigma | +/-1.0% | not run on its own |
 | C_m against the filter over the codes | +/-0.5% | 1.13% (flatness of fc(k) / V_o(k), which holds this line and the next) |
 | Master departures over the corners | +/-1.0% | in the line above |
-| Sum | 4.9% worst case, 2.1% root sum square | 3.26% worst over corners and temperatures, 4.43% worst over the samples, 5.14% at 3 sigma |
+| Sum | 4.9% worst case, 2.1% root sum square | 3.26% worst over corners and temperatures, 4.43% worst over the samples at tt, 5.14% at 3 sigma at tt; at ss_cold, with mismatch, failing (the cutoff was seen under 9.5 MHz) |
 
 The flatness row ran at each corner's own temperature. Its tilt changes sign between ss_cold (rising with the code) and ff_hot (falling), so no fixed count of the master's bank flattens both, and a small-signal C_m, which leaves out the charge that the chop moves off the master's own outputs, is not flat either.
 
